@@ -1,0 +1,54 @@
+carrier-lna calibration: search, hold, core gm times RS, supply power
+.include frame.spice
+
+* typical gm x RS without mismatch, from this bench at the typical corner
+.param gmr_typical=2.0
+.csparam vsupply={vdd}
+.csparam period={tclk}
+.csparam gmr_ref={gmr_typical}
+
+.control
+* SEARCH
+tran 0.2n 1.1u
+let vhalf = vsupply/2
+meas tran t_release when v(rst_n)=$&vhalf rise=1
+meas tran t_done when v(done)=$&vhalf rise=1
+let done_cycles = ceil((t_done - t_release)/period)
+meas tran v_code0 find v(code0) at=1.05u
+meas tran v_code1 find v(code1) at=1.05u
+meas tran v_code2 find v(code2) at=1.05u
+meas tran v_code3 find v(code3) at=1.05u
+meas tran v_code4 find v(code4) at=1.05u
+meas tran v_code5 find v(code5) at=1.05u
+let code = (v_code0 gt vhalf) + 2*(v_code1 gt vhalf) + 4*(v_code2 gt vhalf) + 8*(v_code3 gt vhalf) + 16*(v_code4 gt vhalf) + 32*(v_code5 gt vhalf)
+meas tran i_supply avg i(vdd) from=1.0u to=1.1u
+let power_mw = (-i_supply + 10e-6)*vsupply*1e3
+print done_cycles code power_mw
+set code_found = $&code
+
+* HOLD
+* a failed operating point must fail the run, not fall back to a transient one
+optran 1 1 1 0 0 0
+alterparam hold=1
+alterparam held_code=$code_found
+reset
+op
+let vhalf = vsupply/2
+let code_held = (v(code0) gt vhalf) + 2*(v(code1) gt vhalf) + 4*(v(code2) gt vhalf) + 8*(v(code3) gt vhalf) + 16*(v(code4) gt vhalf) + 32*(v(code5) gt vhalf)
+print code_held
+if code_held ne $code_found
+  echo ERROR: the held code differs from the searched code
+end
+let r_rs = 0.1/(-i(vrsref))
+set r_rs_value = $&r_rs
+
+* CORE GM AT 10 MHZ
+alter vs1 acmag=1
+ac lin 1 10meg 10meg
+let i_drain = (v(xdut.xld.mid) - v(xdut.d))/@r.xdut.xld.r1[resistance]
+let gm_core = mag(i_drain)/mag(v(xdut.g) - v(xdut.s))
+let gmr = gm_core*$r_rs_value
+let gmr_dev_pct = (gmr/gmr_ref - 1)*100
+print gm_core gmr gmr_dev_pct
+.endc
+.end

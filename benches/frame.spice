@@ -1,0 +1,43 @@
+.include ../circuits/carrier_lna.spice
+
+.param hold=0 held_code=0
+.param tclk=100n trel=225n
+.param emf_tone=0 f_tone=5g t_tone=1u
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+
+* CLOCK AND RESET
+* 10 MHz, 1 ns edges, through 100 ohm of driver; rst_n released between clock edges
+vclk clks 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+rclk clks clk 100
+vrst rsts 0 pwl(0 0 {trel} 0 {trel+1n} {vdd})
+rrst rsts rst_n 100
+
+* PORT 1: 50 ohm, off-chip Lg (Q 30), pad
+vs1 e1 0 dc 0 ac 0 sin(0 {emf_tone} {f_tone} {t_tone})
+rs1 e1 p1 50 noisy=0
+xlg p1 rfin coil l=5n q=30
+cpad1 rfin 0 50f
+
+* PORT 2: pad, 50 ohm
+cpad2 rfout 0 50f
+rs2 rfout e2 50 noisy=0
+vs2 e2 0 dc 0 ac 0
+
+* TEST OUTPUTS: one standard-cell input each
+cdone done 0 5f
+ccode0 code0 0 5f
+ccode1 code1 0 5f
+ccode2 code2 0 5f
+ccode3 code3 0 5f
+ccode4 code4 0 5f
+ccode5 code5 0 5f
+
+xdut rfin rfout iref clk rst_n done code0 code1 code2 code3 code4 code5 vdd 0 carrier_lna
+
+* RS AT THIS CORNER
+* same geometry as the replica's RS, without mismatch
+xrsref nrs 0 0 rppd w=20u l=5.6u b=0 mm_ok=0
+vrsref nrs 0 0.1

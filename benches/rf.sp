@@ -1,0 +1,53 @@
+carrier-lna two-port: search, hold, S-parameters 0.5 to 20 GHz, noise over the band
+.include frame.spice
+
+.csparam vsupply={vdd}
+
+.control
+* SEARCH
+tran 0.2n 1.0u
+let vhalf = vsupply/2
+meas tran v_code0 find v(code0) at=0.98u
+meas tran v_code1 find v(code1) at=0.98u
+meas tran v_code2 find v(code2) at=0.98u
+meas tran v_code3 find v(code3) at=0.98u
+meas tran v_code4 find v(code4) at=0.98u
+meas tran v_code5 find v(code5) at=0.98u
+let code = (v_code0 gt vhalf) + 2*(v_code1 gt vhalf) + 4*(v_code2 gt vhalf) + 8*(v_code3 gt vhalf) + 16*(v_code4 gt vhalf) + 32*(v_code5 gt vhalf)
+print code
+set code_found = $&code
+
+* HOLD
+* a failed operating point must fail the run, not fall back to a transient one
+optran 1 1 1 0 0 0
+alterparam hold=1
+alterparam held_code=$code_found
+reset
+op
+let vhalf = vsupply/2
+let code_held = (v(code0) gt vhalf) + 2*(v(code1) gt vhalf) + 4*(v(code2) gt vhalf) + 8*(v(code3) gt vhalf) + 16*(v(code4) gt vhalf) + 32*(v(code5) gt vhalf)
+print code_held
+if code_held ne $code_found
+  echo ERROR: the held code differs from the searched code
+end
+
+* TWO-PORT
+set wr_singlescale
+set wr_vecnames
+alter vs1 acmag=1
+alter vs2 acmag=0
+ac lin 391 0.5g 20g
+wrdata rf_drive1.txt v(p1) v(rfout)
+alter vs1 acmag=0
+alter vs2 acmag=1
+ac lin 391 0.5g 20g
+wrdata rf_drive2.txt v(p1) v(rfout)
+
+* NOISE
+alter vs1 acmag=1
+alter vs2 acmag=0
+noise v(rfout) vs1 lin 9 4.8g 5.2g
+setplot previous
+wrdata rf_noise.txt inoise_spectrum
+.endc
+.end

@@ -1,0 +1,41 @@
+.include lna_core.spice
+.include current_dac.spice
+.include replica_pair.spice
+.include comparator.spice
+.include sar_interface.spice
+.include coils.spice
+
+.subckt carrier_lna rfin rfout iref clk rst_n done code0 code1 code2 code3 code4 code5 vdd vss
+
+* INPUT
+* Cdc 2 pF: 16 ohm at 5 GHz, tuned out by the off-chip Lg
+xcdc rfin g cap_cmim w=36u l=36u
+* Ls sets Re(Zin) = wT Ls = 50 ohm with wT near 2 pi x 27 GHz in circuit
+xls s vss coil l=0.3n q=12
+xcore g s d vcas icore vss lna_core
+
+* CASCODE BIAS
+* vcas at the supply for M1's headroom, filtered; corner near 3 MHz
+xrcas vdd vcas vss rppd w=0.5u l=20u b=0
+xccas vcas vss cap_cmim w=40u l=40u
+
+* DRAIN TANK AND TAPPED OUTPUT
+xld vdd d coil l=1.8n q=12
+* Rdq de-Qs the tank to a loaded Q near 2 so that the cap corners cost little gain
+xrdq vdd d vss rppd w=1u l=2.2u b=0
+* C1 : C2 taps the 50 ohm load up to about 300 ohm at the drain
+xc1 d rfout cap_cmim w=18u l=18u
+xc2 rfout vss cap_cmim w=20u l=20u
+
+* BIAS CALIBRATION
+xdac iref code0 code1 code2 code3 code4 code5 cal_en icore va vb vdd vss current_dac
+xrep va vb vss replica_pair
+xcmp va vb cmp_clk cmp vdd vss comparator
+xsar clk rst_n cmp cmp_clk code0 code1 code2 code3 code4 code5 cal_en done vdd vss sar_interface
+
+* SUPPLY DECOUPLING
+xcdec1 vdd vss cap_cmim w=60u l=60u
+xcdec2 vdd vss cap_cmim w=60u l=60u
+xcdec3 vdd vss cap_cmim w=60u l=60u
+xcdec4 vdd vss cap_cmim w=60u l=60u
+.ends carrier_lna

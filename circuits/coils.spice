@@ -1,0 +1,7 @@
+.subckt coil a b l=1n q=12 fq=5g fsr=25g
+* series loss for the quoted Q at fq; shunt C at each end for self-resonance at fsr
+l1 a mid {l}
+r1 mid b {6.283185307*fq*l/q}
+c1 a 0 {1/(2*(6.283185307*fsr)**2*l)}
+c2 b 0 {1/(2*(6.283185307*fsr)**2*l)}
+.ends coil

@@ -1,0 +1,22 @@
+.subckt lna_core g s d vcas icore vss
+* SIGNAL PATH
+* input device: 48 x 2 um at 0.13 um, gm about 27 mS at 3 mA, fT about 40 GHz
+xm1 x g s vss sg13_lv_nmos w=96u l=0.13u ng=48
+* cascode: twice M1 so that M1 keeps about 0.36 V at 1.08 V with vcas at the supply
+xm2 d vcas x vss sg13_lv_nmos w=192u l=0.13u ng=96
+
+* BIAS MIRROR
+* MB is M1/6 (8 of M1's 2 um fingers) and MBC is M2/6 on the same vcas, so MB sees M1's drain voltage
+xmb xb icore vss vss sg13_lv_nmos w=16u l=0.13u ng=8
+xmbc icore vcas xb vss sg13_lv_nmos w=32u l=0.13u ng=16
+* RB 25 kohm: its noise against the 50 + j176 ohm gate source costs about 0.03 of F - 1
+xrb icore g vss rppd w=0.5u l=48u b=0
+* CB filters the mirror's noise off the gate, corner near 6 kHz with RB
+xcb icore vss cap_cmim w=30u l=30u
+
+* WIRE LOADS (estimate, until drawn)
+cwg g vss 8f
+cwx x vss 10f
+cwd d vss 15f
+cws s vss 10f
+.ends lna_core

@@ -1,0 +1,2 @@
+class MeasureError(ValueError):
+    """Raised when a simulation output can't give a trustworthy figure."""
