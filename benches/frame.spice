@@ -22,8 +22,8 @@ xlg p1 rfin coil l=5n q=30
 cpad1 rfin 0 50f
 
 * PORT 2: pad, 50 ohm
-cpad2 rfout 0 50f
-rs2 rfout e2 50 noisy=0
+cpad2 p2 0 50f
+rs2 p2 e2 50 noisy=0
 vs2 e2 0 dc 0 ac 0
 
 * TEST OUTPUTS: one standard-cell input each
@@ -35,7 +35,7 @@ ccode3 code3 0 5f
 ccode4 code4 0 5f
 ccode5 code5 0 5f
 
-xdut rfin rfout iref clk rst_n done code0 code1 code2 code3 code4 code5 vdd 0 carrier_lna
+xdut rfin p2 iref clk rst_n done code0 code1 code2 code3 code4 code5 vdd 0 carrier_lna
 
 * RS AT THIS CORNER
 * same geometry as the replica's RS, without mismatch

@@ -37,16 +37,16 @@ set wr_vecnames
 alter vs1 acmag=1
 alter vs2 acmag=0
 ac lin 391 0.5g 20g
-wrdata rf_drive1.txt v(p1) v(rfout)
+wrdata rf_drive1.txt v(p1) v(p2)
 alter vs1 acmag=0
 alter vs2 acmag=1
 ac lin 391 0.5g 20g
-wrdata rf_drive2.txt v(p1) v(rfout)
+wrdata rf_drive2.txt v(p1) v(p2)
 
 * NOISE
 alter vs1 acmag=1
 alter vs2 acmag=0
-noise v(rfout) vs1 lin 9 4.8g 5.2g
+noise v(p2) vs1 lin 9 4.8g 5.2g
 setplot previous
 wrdata rf_noise.txt inoise_spectrum
 .endc

@@ -5,15 +5,18 @@ ain [%vd(clk vss) %vd(rst_n vss) %vd(cmp vss)] [clk_d rst_n_d cmp_d] sar_in
 .model sar_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 
 * SEARCH LOGIC
+* Each later analysis would start the cosimulation again, and Icarus can't
+* rerun in the same process, so the logic is left out of the netlist in the
+* hold. The output bridges then see unknown inputs and put out held levels.
+.if (hold == 0)
 alogic [clk_d rst_n_d cmp_d] [code5_d code4_d code3_d code2_d code1_d code0_d done_d cal_en_d] sar_logic
 .model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar_cosim.vvp"] delay=50p
+.endif
 
 * HELD LEVELS
-* Icarus runs once a process, so after a reset the logic's outputs sit low
-* and a second search is not possible. With hold=1 every output bridge puts
-* out its level after calibration whatever the logic says. The bench sets
-* hold and held_code (the searched code) by alterparam before the reset
-* that precedes .op, .ac and .noise.
+* With hold=1 every output bridge puts out its level after calibration. The
+* bench sets hold and held_code (the searched code) by alterparam before the
+* reset that precedes .op, .ac and .noise.
 .param level0 = {vdd*(floor(held_code/1)  - 2*floor(held_code/2))}
 .param level1 = {vdd*(floor(held_code/2)  - 2*floor(held_code/4))}
 .param level2 = {vdd*(floor(held_code/4)  - 2*floor(held_code/8))}
