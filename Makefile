@@ -33,7 +33,7 @@ signoff: all
 
 # the calibrated amplifier at typical: search, hold, gm, power, S-parameters, noise, tone
 typical: all
-	signoff sim signoff/carrier_lna.toml cal rf tone --corner typical
+	signoff sim signoff/carrier_lna.toml cal rf tone --corner typical --samples 0
 
 clean:
 	rm -rf $(BUILD)

@@ -31,7 +31,8 @@ either review, so the numbers below are hand estimates that the benches then mea
      - serious
      - Budget taken at fast_cold at 2.5 sigma. Latch designed to 1.5 mV sigma, replica unit
        M1/2, mirror MB M1/6, replica devices as separate four-finger instances, RS read from
-       an instance with mm_ok=0, RS chosen so that the typical balance falls mid-step.
+       an instance with mm_ok=0. RS is still to be set so that the typical balance falls
+       mid-step; where it falls inside code 19's step is not measured yet.
      - cal bench (gm_r_spread, 8 samples at 4 corners; gm_r_reference); plain cal runs at
        the four corners for the systematic drift
    * - R3
@@ -55,8 +56,10 @@ either review, so the numbers below are hand estimates that the benches then mea
        A failed operating point fell back to a transient one without notice.
      - serious
      - In the hold every bridge into the analog (code, cal_en, done) has both levels set to its
-       post-calibration value by parameters. The transient fallback is off in the hold. The
-       .op reads the code back from the DAC inputs and prints an ERROR line on a mismatch.
+       post-calibration value by parameters, and the logic instance is left out of the netlist,
+       since Icarus can't start again in the same process. The transient fallback is off in the
+       hold. The .op reads the code back from the DAC inputs and prints an ERROR line on a
+       mismatch.
      - every cal, rf and tone run prints code and code_held
    * - R6
      - Reset release. An asynchronous release needs a two-stage synchroniser, which made
@@ -78,8 +81,8 @@ either review, so the numbers below are hand estimates that the benches then mea
      - CPU time undercounted: the comparator's 30-sample offset row and the faults that rerun
        their rows at every corner were missing.
      - minor
-     - One cal run timed at typical before the CI set was settled; the comparator fault aims
-       at the short loop_locks row.
+     - One cal run timed at typical before the CI set was settled (about 26 s of CPU); the
+       comparator fault aims at the short loop_locks row.
      - CI time of each landing
    * - R10
      - gm_r_reference is narrower than one DAC step, so a change that moves the typical code
