@@ -39,5 +39,5 @@ xdut rfin p2 iref clk rst_n done code0 code1 code2 code3 code4 code5 vdd 0 carri
 
 * RS AT THIS CORNER
 * same geometry as the replica's RS, without mismatch
-xrsref nrs 0 0 rppd w=20u l=5.6u b=0 mm_ok=0
+xrsref nrs 0 0 rppd w=20u l=5.63u b=0 mm_ok=0
 vrsref nrs 0 0.1

@@ -26,6 +26,9 @@ xrdq vdd d vss rppd w=1u l=2.2u b=0
 * C1 : C2 taps the 50 ohm load up to about 300 ohm at the drain
 xc1 d rfout cap_cmim w=18u l=18u
 xc2 rfout vss cap_cmim w=20u l=20u
+* 2 kohm gives rfout a DC level and the port some loss below the band, where
+* the tap alone reflects almost everything and mu sat within 0.1 % of 1
+xrout rfout vss vss rppd w=1u l=7.7u b=0
 
 * BIAS CALIBRATION
 xdac iref code0 code1 code2 code3 code4 code5 cal_en icore va vb vdd vss current_dac
