@@ -1,16 +1,17 @@
 .subckt comparator inp inn clk out vdd vss
 
 * STRONGARM LATCH
-* Evaluates while clk is high. The input pair is long and wide for an offset
-* sigma near 1.2 mV (WL = 20 um2 each); there is half a clock period to decide,
-* so its speed costs nothing.
+* Evaluates while clk is high. There is half a clock period to decide, so the
+* input pair and the latch are long and wide for offset, not speed: about
+* 1.1 mV sigma, of which the input pair (WL = 64 um2 each) gives 0.8 mV and
+* the NMOS latch pair most of the rest.
 xtail tail clk vss vss sg13_lv_nmos w=8u l=0.13u ng=4
-xinp dp inp tail vss sg13_lv_nmos w=20u l=1u ng=10
-xinn dn inn tail vss sg13_lv_nmos w=20u l=1u ng=10
-xlnp om op dp vss sg13_lv_nmos w=4u l=0.2u ng=2
-xlnn op om dn vss sg13_lv_nmos w=4u l=0.2u ng=2
-xlpp om op vdd vdd sg13_lv_pmos w=4u l=0.2u ng=2
-xlpn op om vdd vdd sg13_lv_pmos w=4u l=0.2u ng=2
+xinp dp inp tail vss sg13_lv_nmos w=64u l=1u ng=32
+xinn dn inn tail vss sg13_lv_nmos w=64u l=1u ng=32
+xlnp om op dp vss sg13_lv_nmos w=16u l=0.5u ng=8
+xlnn op om dn vss sg13_lv_nmos w=16u l=0.5u ng=8
+xlpp om op vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4
+xlpn op om vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4
 
 * INPUT CAPACITORS
 * The tail kicks both inputs by about 20 mV at the start of each evaluation.

@@ -31,8 +31,9 @@ either review, so the numbers below are hand estimates that the benches then mea
      - serious
      - Budget taken at fast_cold at 2.5 sigma. Latch designed to 1.5 mV sigma, replica unit
        M1/2, mirror MB M1/6, replica devices as separate four-finger instances, RS read from
-       an instance with mm_ok=0. RS is still to be set so that the typical balance falls
-       mid-step; where it falls inside code 19's step is not measured yet.
+       an instance with mm_ok=0, RS (l = 5.63 um) chosen so that the typical balance falls
+       at code 18.5, mid-step. The comparator's SR latch is buffered and its inputs sit on
+       matched 3 pF, which removed a 7 mV hysteresis and a kickback offset.
      - cal bench (gm_r_spread, 8 samples at 4 corners; gm_r_reference); plain cal runs at
        the four corners for the systematic drift
    * - R3

@@ -95,3 +95,19 @@ typical constant.
 - **The DAC's PMOS copies settled too slowly at slow_cold.** Units of L = 0.3 um took about 60 ns
   to settle to a quarter step, longer than the 50 ns that the comparator waits. They are now
   L = 0.2 um.
+- **The comparator remembered its last decision.** In the loop at typical the search kept bit 0
+  at code 19, where V(va) - V(vb) was -0.43 mV. The comparator_ramp bench (a slow ramp up and
+  down through the threshold, at typical) showed thresholds of +3.5 and -3.5 mV, a hysteresis of
+  7.0 mV. om and op drove the NAND SR latch directly, and the gate load that each presented
+  depended on the latch's state, so the side that had lost last time fell more slowly. om and op
+  now drive two equal inverters, which set a NOR latch, and the same bench gives thresholds of
+  +0.05 and -0.05 mV, its own resolution. The random spread of gm·RS at typical fell from 5.6 %
+  to 2.9 % sigma over the same eight samples.
+- **Kickback turned impedance differences into offset.** The tail's falling edge kicks both
+  inputs by about 20 mV through the large input pair. With 90 and 100 ohm behind the two inputs
+  the comparator_ramp bench (10 mV span, 0.5 mV resolution) gave an offset of -1.5 mV. Matched
+  3 pF cmim capacitors on the comparator's inputs hold the kick common to both, and the same
+  bench then gives no offset within its resolution.
+- **mu sat within 0.1 % of 1 below the band.** At 0.5 GHz the tap network, Ld and the pads are
+  almost lossless, so |S22| is close to 1 and mu close to 1/|S22|. A 2 kohm rppd from rfout to
+  ground gives the port some loss there and the pin a DC level, for 0.1 dB of S21.
