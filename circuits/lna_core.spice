@@ -1,13 +1,27 @@
 .subckt lna_core g s d vcas icore vss
 * SIGNAL PATH
-* input device: 48 x 2 um at 0.13 um, gm about 27 mS at 3 mA, fT about 40 GHz
-xm1 x g s vss sg13_lv_nmos w=96u l=0.13u ng=48
+* input device: 48 x 2 um at 0.13 um, gm about 24 mS at 2.8 mA, fT about 40 GHz
+* M1 and MB are drawn as instances of four fingers so that the kit's length
+* mismatch, drawn once per instance, averages as it does in one finger row
+xm1_1 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4
+xm1_2 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4
+xm1_3 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4
+xm1_4 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4
+xm1_5 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4
+xm1_6 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4
+xm1_7 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4
+xm1_8 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4
+xm1_9 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4
+xm1_10 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4
+xm1_11 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4
+xm1_12 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4
 * cascode: twice M1 so that M1 keeps about 0.36 V at 1.08 V with vcas at the supply
 xm2 d vcas x vss sg13_lv_nmos w=192u l=0.13u ng=96
 
 * BIAS MIRROR
 * MB is M1/6 (8 of M1's 2 um fingers) and MBC is M2/6 on the same vcas, so MB sees M1's drain voltage
-xmb xb icore vss vss sg13_lv_nmos w=16u l=0.13u ng=8
+xmb_1 xb icore vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+xmb_2 xb icore vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 xmbc icore vcas xb vss sg13_lv_nmos w=32u l=0.13u ng=16
 * RB 25 kohm: its noise against the 50 + j176 ohm gate source costs about 0.03 of F - 1
 xrb icore g vss rppd w=0.5u l=48u b=0
