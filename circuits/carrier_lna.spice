@@ -10,8 +10,8 @@
 * INPUT
 * Cdc 2 pF: 16 ohm at 5 GHz, tuned out by the off-chip Lg
 xcdc rfin g cap_cmim w=36u l=36u
-* Ls sets Re(Zin) = wT Ls = 50 ohm with wT near 2 pi x 27 GHz in circuit
-xls s vss coil l=0.3n q=12
+* Ls sets Re(Zin) = wT Ls; 0.35 nH trades about 0.5 dB of S21 for 2 dB of S11
+xls s vss coil l=0.35n q=12
 xcore g s d vcas icore vss lna_core
 
 * CASCODE BIAS
@@ -22,10 +22,10 @@ xccas vcas vss cap_cmim w=40u l=40u
 * DRAIN TANK AND TAPPED OUTPUT
 xld vdd d coil l=1.8n q=12
 * Rdq de-Qs the tank to a loaded Q near 2 so that the cap corners cost little gain
-xrdq vdd d vss rppd w=1u l=2.2u b=0
-* C1 : C2 taps the 50 ohm load up to about 300 ohm at the drain
-xc1 d rfout cap_cmim w=18u l=18u
-xc2 rfout vss cap_cmim w=20u l=20u
+xrdq vdd d vss rppd w=1u l=3u b=0
+* C1 : C2 taps the 50 ohm load up to about 300 ohm at the drain and centres the tank at 5 GHz
+xc1 d rfout cap_cmim w=20u l=20u
+xc2 rfout vss cap_cmim w=22u l=22u
 * 2 kohm gives rfout a DC level and the port some loss below the band, where
 * the tap alone reflects almost everything and mu sat within 0.1 % of 1
 xrout rfout vss vss rppd w=1u l=7.7u b=0
