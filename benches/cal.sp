@@ -2,7 +2,7 @@ carrier-lna calibration: search, hold, core gm times RS, supply power
 .include frame.spice
 
 * typical gm x RS without mismatch, from this bench at the typical corner
-.param gmr_typical=1.7981
+.param gmr_typical=1.7962
 .csparam vsupply={vdd}
 .csparam period={tclk}
 .csparam gmr_ref={gmr_typical}

@@ -26,28 +26,29 @@ with an rppd resistor RS in the wide side) sits at its constant-gm point. The co
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), after calibration. The corner
-columns come from `signoff sim signoff/carrier_lna.toml cal rf --corner typical,slow_hot,fast_cold,slow_cold --samples 0`,
-the mismatch row from `signoff sim signoff/carrier_lna.toml cal --corner typical,slow_hot,fast_cold,slow_cold`
-(eight samples a corner) and the tone gain from `signoff sim signoff/carrier_lna.toml tone --corner typical`.
+All figures are from the schematic (no block is drawn yet), after calibration. The calibration
+rows come from `signoff sim signoff/carrier_lna.toml cal --corner typical,slow_hot,fast_cold,slow_cold`
+(each corner without mismatch, then eight mismatch samples a corner), the others from
+`signoff sim signoff/carrier_lna.toml rf tone --corner typical,slow_hot,fast_cold,slow_cold`.
 
 | figure | limit | typical | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|---|
-| searched code | 1 to 62 | 19 | 24 | 19 | 16 |
+| searched code | 1 to 62 | 18 | 19 | 17 | 16 |
 | cycles from reset release to done | at most 8 | 8 | 8 | 8 | 8 |
-| S21, lowest in band (dB) | at least 11 | 13.25 | 13.52 | 13.41 | 13.13 |
-| S11, highest in band (dB) | at most -8 | -9.96 | -9.67 | -9.38 | -9.91 |
-| NF, highest in band (dB) | at most 4.0 | 1.21 | 1.45 | 0.90 | 1.01 |
-| Rollett K, lowest 0.5 to 20 GHz | above 1 | 3.91 | 3.99 | 3.96 | 4.97 |
-| mu, lowest 0.5 to 20 GHz | above 1 | 1.0011 | 1.0014 | 1.0009 | 1.0014 |
-| gm·RS against typical, no mismatch | | 0.0 % | +3.4 % | +4.7 % | -1.2 % |
-| gm·RS against typical, 8 mismatch samples | within 15 % | -3.8 to +9.2 % | -5.1 to +4.6 % | +0.1 to +13.9 % | -5.6 to +5.3 % |
-| supply power (mW) | at most 10 at typical | 4.14 | 3.85 | 5.08 | 2.96 |
-| 5 GHz tone gain, transient (dB) | at least 11 at typical | 13.62 | | | |
+| S21, lowest in band (dB) | at least 11 | 13.32 | 12.63 | 13.83 | 12.82 |
+| S11, highest in band (dB) | at most -8 | -11.39 | -10.79 | -11.53 | -11.45 |
+| NF, highest in band (dB) | at most 4.0 | 1.25 | 1.55 | 0.93 | 1.03 |
+| Rollett K, lowest 0.5 to 20 GHz | above 1 | 3.83 | 4.01 | 3.90 | 4.83 |
+| mu, lowest 0.5 to 20 GHz | above 1 | 1.008 | 1.007 | 1.009 | 1.007 |
+| gm·RS against typical, no mismatch | | 0.0 % | -2.1 % | +3.1 % | +0.5 % |
+| gm·RS against typical, 8 mismatch samples | within 15 % | -2.2 to +4.6 % | -4.6 to +2.2 % | +0.8 to +7.8 % | -3.6 to +4.5 % |
+| supply power (mW) | at most 10 at typical | 4.04 | 3.41 | 4.83 | 2.95 |
+| 5 GHz tone gain, transient (dB) | at least 11 at typical | 13.68 | 13.12 | 14.01 | 13.40 |
 
 Input P1dB and the model's agreement with the transistors come from the behavioural model,
-which is not built yet. The rows still open are listed in signoff/pending. doc/design_notes.md
-has the measurements behind this table and doc/design_review.rst the review of the plan.
+which is not built yet. The rows and parts still open are listed in signoff/pending.
+doc/design_notes.md has the measurements behind this table and doc/design_review.rst the review
+of the plan.
 
 ## Blocks
 
@@ -61,7 +62,7 @@ has the measurements behind this table and doc/design_review.rst the review of t
 | circuits/carrier_lna.spice | the level above: Cdc, Ls, Ld, Rdq, C1, C2, cascode bias, decoupling |
 | circuits/coils.spice | lumped coil model: series L and R for Q at 5 GHz, shunt C for self-resonance |
 | rtl/sar_search.sv | reset synchroniser and successive-approximation search |
-| benches/ | cal, rf and tone decks, and the rf bench's post |
+| benches/ | cal, rf and tone decks, the rf bench's post, and comparator_ramp (threshold and hysteresis of the comparator alone) |
 | measure/ | S-parameters, Rollett K, mu and noise figure from the simulator's output |
 
 ## Pins

@@ -2,83 +2,102 @@
 
 These notes keep what the first transistor-level build of carrier-lna measured, and every design
 failure met on the way with its cause and fix. All figures here come from the schematic (no block
-is drawn yet). Each names the `signoff sim` run that made it.
+is drawn yet) and name the `signoff sim` run that made them. The two runs behind the tables are:
+
+- run A: `signoff sim signoff/carrier_lna.toml cal --corner typical,slow_hot,fast_cold,slow_cold`
+  (the cal bench at each corner without mismatch, then eight mismatch samples a corner)
+- run B: `signoff sim signoff/carrier_lna.toml rf tone comparator_ramp --corner typical,slow_hot,fast_cold,slow_cold`
 
 ## Calibration over corners, without mismatch
 
-Run: `signoff sim signoff/carrier_lna.toml cal rf --corner typical,slow_hot,fast_cold,slow_cold --samples 0`.
-The typical-corner constant of the cal bench is gm·RS = 1.8193, taken from the typical run.
+From run A. The typical-corner constant of the cal bench is gm·RS = 1.7962, taken from the
+typical run itself.
 
 | corner | code | gm (mS) | gm·RS | deviation from typical | power (mW) |
 |---|---|---|---|---|---|
-| typical | 19 | 23.86 | 1.819 | 0.0 % | 4.14 |
-| slow_hot | 24 | 22.32 | 1.880 | +3.4 % | 3.85 |
-| fast_cold | 19 | 27.79 | 1.906 | +4.7 % | 5.08 |
-| slow_cold | 16 | 21.66 | 1.797 | -1.2 % | 2.96 |
+| typical | 18 | 23.43 | 1.796 | 0.0 % | 4.04 |
+| slow_hot | 19 | 20.77 | 1.758 | -2.1 % | 3.41 |
+| fast_cold | 17 | 26.87 | 1.852 | +3.1 % | 4.83 |
+| slow_cold | 16 | 21.64 | 1.805 | +0.5 % | 2.95 |
 
-The systematic drift of gm·RS over the four corners is therefore -1.2 % to +4.7 %, a spread of
-5.9 %. The plan left about 5 % for it beside the random part, so fast_cold is already slightly
-over that share. The codes span only 16 to 24, far inside the 11 to 38 that the plan expected,
-because the kit's corners move the constant-gm current less than the square-law estimate did.
+The systematic drift of gm·RS over the four corners is -2.1 % to +3.1 %, a spread of 5.2 %,
+which is about the 5 % that the plan left for it. The codes span only 16 to 19, well inside the
+11 to 38 that the plan expected, because the kit's corners move the constant-gm current less than
+the square-law estimate did.
 
-The typical balance has not yet been placed in the middle of a DAC step. Code 19 is found at
-typical; where the balance lies inside that step was not measured.
+The typical balance sits in the middle of a DAC step. With the comparator and the search taken
+out (current DAC and replica pair alone, code forced, cal_en high, a hand-run .op sweep at
+typical), V(va) - V(vb) changes by about 2 mV per code. Interpolating between sweeps with RS at
+l = 5.62 and 5.64 um, l = 5.63 um puts its zero crossing near code 18.5.
 
 ## Calibration with mismatch
 
-Run: `signoff sim signoff/carrier_lna.toml cal --corner typical,slow_hot,fast_cold,slow_cold`
-(eight samples a corner, the sign-off's fixed seed).
+From run A, eight samples a corner at the sign-off's fixed seeds.
 
 | corner | codes | gm·RS deviation, range | sigma |
 |---|---|---|---|
-| typical | 17 to 24 | -3.8 to +9.2 % | 5.6 % |
-| slow_hot | 19 to 24 | -5.1 to +4.6 % | 3.8 % |
-| fast_cold | 16 to 24 | +0.1 to +13.9 % | 5.4 % |
-| slow_cold | 15 to 19 | -5.6 to +5.3 % | 4.1 % |
+| typical | 17 to 21 | -2.2 to +4.6 % | 2.2 % |
+| slow_hot | 17 to 22 | -4.6 to +2.2 % | 2.3 % |
+| fast_cold | 16 to 20 | +0.8 to +7.8 % | 2.3 % |
+| slow_cold | 14 to 18 | -3.6 to +4.5 % | 2.8 % |
 
-All 32 samples hold the specification's 15 %, but the worst sample at fast_cold is at +13.9 %,
-1.1 % inside the limit. The random sigma is 4 to 5.6 %, well above the 3.2 % of the plan's
-budget. Which contributor dominates has not been measured yet. This margin is the first thing to
-work on when the corners and mismatch are closed.
+All 32 samples hold the specification's 15 %, the worst at +7.8 % (fast_cold). We split the
+random part by block at typical with 32 samples, each time in a copy of the project where every
+device outside one block had mm_ok=0 (`signoff sim signoff/carrier_lna.toml cal --corner typical --samples 32`
+in each copy). Before M1 and MB were split into four-finger instances the shares were:
+
+| block with mismatch | gm·RS sigma |
+|---|---|
+| all | 3.7 % |
+| comparator only | 1.0 % |
+| replica_pair only | 1.7 % |
+| lna_core only | 2.0 % (1.5 % after the split) |
+| current_dac only | 0.7 % |
+
+The largest share left is the bias mirror (MB against M1) and then the replica pair's MA, whose
+threshold mismatch over six instances is about 1.6 mV against I·RS near 100 mV. Both can still be
+enlarged, at the cost of mirror current or replica current during calibration.
+
+The comparator's offset was taken by hand outside the sign-off, with the comparator_ramp deck on
+the kit's mismatch models at typical for 64 seeds: 1.1 mV sigma, of which the input pair gives
+0.8 mV and the NMOS latch pair 0.6 mV.
 
 ## Other figures at the four corners
 
-From the same run without mismatch, after calibration:
+From run B, after calibration:
 
 | figure | typical | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|
-| S21 minimum in band (dB) | 13.25 | 13.52 | 13.41 | 13.13 |
-| S21 at 5 GHz (dB) | 13.66 | 13.86 | 13.84 | 13.47 |
-| S11 maximum in band (dB) | -9.96 | -9.67 | -9.38 | -9.91 |
-| S22 maximum in band (dB) | -6.66 | -8.54 | -5.22 | -8.00 |
-| NF maximum in band (dB) | 1.21 | 1.45 | 0.90 | 1.01 |
-| K minimum, 0.5 to 20 GHz | 3.91 | 3.99 | 3.96 | 4.97 |
-| mu minimum, 0.5 to 20 GHz | 1.0011 | 1.0014 | 1.0009 | 1.0014 |
+| S21 minimum in band (dB) | 13.32 | 12.63 | 13.83 | 12.82 |
+| S21 at 5 GHz (dB) | 13.70 | 13.20 | 14.06 | 13.40 |
+| S11 maximum in band (dB) | -11.39 | -10.79 | -11.53 | -11.45 |
+| S22 maximum in band (dB) | -12.36 | -11.59 | -8.69 | -12.17 |
+| NF maximum in band (dB) | 1.25 | 1.55 | 0.93 | 1.03 |
+| K minimum, 0.5 to 20 GHz | 3.83 | 4.01 | 3.90 | 4.83 |
+| mu minimum, 0.5 to 20 GHz | 1.008 | 1.007 | 1.009 | 1.007 |
+| 5 GHz tone gain, transient (dB) | 13.68 | 13.12 | 14.01 | 13.40 |
 
-mu stays above 1 but only just. Its minimum is at 0.5 GHz, where both ports reflect almost
-everything: the output sees a nearly lossless C1, C2 and Ld network and the input a nearly
-lossless Lg and Cdc. The margin is that of a passive network, not of a gain path close to
-oscillation (K is near 4), but a little low-frequency loss at either port would make it plain.
+mu stays above 1 by less than 1 %. Its minimum is at 20 GHz, where both ports reflect almost all
+that they receive (|S11| and |S22| near 0.99, S21 near -32 dB) through the pads and C2, so the
+margin is that of a nearly lossless passive network, not of a gain path close to oscillation.
+K is near 4 everywhere.
 
 The noise figure is well under the 2.7 dB of the plan's budget. M1's fT at 3 mA in the kit's
-models is near 41 GHz rather than the 23 GHz assumed, which lowers its channel-noise share.
-A check deck showed that the kit's rppd gives its thermal noise in .noise (a 10 kOhm rppd gave
-the expected 13 nV per root hertz), so RB and Rdq are counted.
-
-The 5 GHz tone gains 13.62 dB in the tone bench at typical, against 13.66 dB of S21 at 5 GHz
-from the rf bench.
+models is near 41 GHz rather than the 23 GHz assumed, which lowers its channel-noise share. A
+check deck showed that the kit's rppd gives its thermal noise in .noise (a 10 kOhm rppd gave the
+expected 13 nV per root hertz), so RB and Rdq are counted.
 
 ## Time of one cal run
 
-One cal run (search, hold, .op, .ac) takes about 26 s of CPU at typical. The run with mismatch
-above (36 runs) took 15.5 CPU minutes and 2.2 minutes on eight cores.
+One cal run (search, hold, .op, .ac) takes 31 s of CPU at typical, run alone. Run A (36 runs)
+took 21 CPU minutes and 3 minutes on eight cores.
 
 ## Bias mirror
 
-At typical with code 19 held, M1 carries 2.771 mA and MB 460 uA, a ratio of 6.02 against the
-drawn 6. MB's current is 5 % above five times the DAC current, because the PMOS core copy sits
-at a lower source-drain voltage than the DAC's diode. Both errors are systematic and enter the
-typical constant.
+In the first build, at typical with code 19 held, M1 carried 2.771 mA and MB 460 uA, a
+ratio of 6.02 against the drawn 6. MB's current is 5 % above five times the DAC current, because
+the PMOS core copy sits at a lower source-drain voltage than the DAC's diode. Both errors are
+systematic and enter the typical constant.
 
 ## Failures and their fixes
 
@@ -92,22 +111,32 @@ typical constant.
   while the bench named port 2 after the pin, rfout. Port 2 is now the bench node p2.
 - **The rf post could not import scikit-rf.** The post runs under the python3 on PATH, which
   had no scikit-rf. `.ci/run` installs requirements.txt into that interpreter.
-- **The DAC's PMOS copies settled too slowly at slow_cold.** Units of L = 0.3 um took about 60 ns
-  to settle to a quarter step, longer than the 50 ns that the comparator waits. They are now
-  L = 0.2 um.
+- **The DAC's PMOS copies settled too slowly at slow_cold.** A first cut with units of
+  L = 0.3 um took about 60 ns to settle to a quarter step, longer than the 50 ns that the
+  comparator waits. The units are now L = 0.2 um.
 - **The comparator remembered its last decision.** In the loop at typical the search kept bit 0
   at code 19, where V(va) - V(vb) was -0.43 mV. The comparator_ramp bench (a slow ramp up and
-  down through the threshold, at typical) showed thresholds of +3.5 and -3.5 mV, a hysteresis of
-  7.0 mV. om and op drove the NAND SR latch directly, and the gate load that each presented
-  depended on the latch's state, so the side that had lost last time fell more slowly. om and op
-  now drive two equal inverters, which set a NOR latch, and the same bench gives thresholds of
-  +0.05 and -0.05 mV, its own resolution. The random spread of gm·RS at typical fell from 5.6 %
-  to 2.9 % sigma over the same eight samples.
+  down through the threshold) showed thresholds of +3.5 and -3.5 mV, a hysteresis of 7.0 mV.
+  om and op drove the NAND SR latch directly, and the gate load that each presented depended on
+  the latch's state, so the side that had lost last time fell more slowly. om and op now drive
+  two equal inverters, which set a NOR latch, and the bench gives thresholds of +0.05 and
+  -0.05 mV, its own resolution, at all four corners. The random spread of gm·RS at typical fell
+  from 5.6 % to 2.9 % sigma over eight samples. The added devices change the order of the
+  random draws, so these are not the same eight samples.
 - **Kickback turned impedance differences into offset.** The tail's falling edge kicks both
   inputs by about 20 mV through the large input pair. With 90 and 100 ohm behind the two inputs
   the comparator_ramp bench (10 mV span, 0.5 mV resolution) gave an offset of -1.5 mV. Matched
   3 pF cmim capacitors on the comparator's inputs hold the kick common to both, and the same
   bench then gives no offset within its resolution.
-- **mu sat within 0.1 % of 1 below the band.** At 0.5 GHz the tap network, Ld and the pads are
-  almost lossless, so |S22| is close to 1 and mu close to 1/|S22|. A 2 kohm rppd from rfout to
+- **The comparator's offset was twice its budget.** With the latch pair at 4 um by 0.2 um and the
+  input pair at 20 um by 1 um the offset was 2.0 mV sigma over 64 seeds, against the 1.5 mV of the
+  plan's gm budget. The input pair is now 64 um by 1 um and the NMOS latch pair 16 um by 0.5 um,
+  for 1.1 mV.
+- **mu sat within 0.1 % of 1 below the band.** At 0.5 GHz the tap network, Ld and the pads were
+  almost lossless, so |S22| was close to 1 and mu close to 1/|S22|. A 2 kohm rppd from rfout to
   ground gives the port some loss there and the pin a DC level, for 0.1 dB of S21.
+- **Splitting M1 moved the input match.** Drawing M1 as twelve instances of four fingers adds
+  diffusion at each instance's ends, which lowered the input resonance, and S11 rose to -7.9 dB
+  at fast_cold. Ls went from 0.3 to 0.35 nH and the off-chip Lg from 5 to 4.7 nH, and the tank
+  was recentred (C1 20 um, C2 22 um, Rdq l = 3 um), which gives S11 at most -10.8 dB and S21 at
+  least 12.6 dB over the corners.
