@@ -10,7 +10,7 @@
 * INPUT
 * Cdc 2 pF: 16 ohm at 5 GHz, tuned out by the off-chip Lg
 xcdc rfin g cap_cmim w=36u l=36u
-* Ls sets Re(Zin) = wT Ls; 0.35 nH trades about 0.5 dB of S21 for 2 dB of S11
+* Ls sets Re(Zin) = wT Ls; 0.35 nH gives up 0.4 dB of S21 for 1 to 1.5 dB of S11 against 0.3 nH
 xls s vss coil l=0.35n q=12
 xcore g s d vcas icore vss lna_core
 

@@ -33,7 +33,8 @@ either review, so the numbers below are hand estimates that the benches then mea
        M1/2, mirror MB M1/6, replica devices as separate four-finger instances, RS read from
        an instance with mm_ok=0, RS (l = 5.63 um) chosen so that the typical balance falls
        at code 18.5, mid-step. The comparator's SR latch is buffered and its inputs sit on
-       matched 3 pF, which removed a 7 mV hysteresis and a kickback offset.
+       matched 3 pF, which removed a 7 mV hysteresis and a kickback offset. M1 and MB are
+       drawn as four-finger instances so that the per-instance length error averages.
      - cal bench (gm_r_spread, 8 samples at 4 corners; gm_r_reference); plain cal runs at
        the four corners for the systematic drift
    * - R3
@@ -82,7 +83,7 @@ either review, so the numbers below are hand estimates that the benches then mea
      - CPU time undercounted: the comparator's 30-sample offset row and the faults that rerun
        their rows at every corner were missing.
      - minor
-     - One cal run timed at typical before the CI set was settled (about 26 s of CPU); the
+     - One cal run timed at typical before the CI set was settled (31 s of CPU); the
        comparator fault aims at the short loop_locks row.
      - CI time of each landing
    * - R10
