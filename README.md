@@ -81,8 +81,9 @@ of the plan.
 ## Running
 
 The benches need the Python packages of requirements.txt in the python3 that PATH finds
-(`python3 -m pip install -r requirements.txt`, best in a venv). The calibrated amplifier at typical (search, hold, gm and power, S-parameters and noise, then a
-5 GHz tone), printing its figures:
+(`python3 -m pip install -r requirements.txt`, best in a venv). The calibrated amplifier at
+typical (search, hold, gm and power, S-parameters and noise, then a 5 GHz tone), printing its
+figures, in about a minute:
 
     make typical
 
