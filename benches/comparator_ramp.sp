@@ -1,7 +1,8 @@
 carrier-lna comparator: threshold and hysteresis from a slow input ramp
 .include ../circuits/comparator.spice
 
-* 10 MHz clock as in the loop; the input moves 0.1 mV a decision
+* 10 MHz clock as in the loop; the input moves 0.1 mV a decision. With mismatch
+* the threshold can fall outside 2 mV: run those with --at span=0.01 (0.5 mV a decision).
 .param vcm=0.63 span=2m
 .csparam vsupply={vdd}
 .csparam span_v={span}

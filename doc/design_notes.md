@@ -26,8 +26,8 @@ which is about the 5 % that the plan left for it. The codes span only 16 to 19, 
 the square-law estimate did.
 
 The typical balance sits in the middle of a DAC step. With the comparator and the search taken
-out (current DAC and replica pair alone, code forced, cal_en high, a hand-run .op sweep at
-typical), V(va) - V(vb) changes by about 2 mV per code. Interpolating between sweeps with RS at
+out (current DAC and replica pair alone, code forced, cal_en high, an .op sweep at typical in a
+deck that is not kept in the project), V(va) - V(vb) changes by about 2 mV per code. Interpolating between sweeps with RS at
 l = 5.62 and 5.64 um, l = 5.63 um puts its zero crossing near code 18.5.
 
 ## Calibration with mismatch
@@ -41,8 +41,8 @@ From run A, eight samples a corner at the sign-off's fixed seeds.
 | fast_cold | 16 to 20 | +0.8 to +7.8 % | 2.3 % |
 | slow_cold | 14 to 18 | -3.6 to +4.5 % | 2.8 % |
 
-All 32 samples hold the specification's 15 %, the worst at +7.8 % (fast_cold). We split the
-random part by block at typical with 32 samples, each time in a copy of the project where every
+All 32 samples hold the specification's 15 %, the worst at +7.8 % (fast_cold). The random part
+was split by block at typical with 32 samples, each time in a copy of the project where every
 device outside one block had mm_ok=0 (`signoff sim signoff/carrier_lna.toml cal --corner typical --samples 32`
 in each copy). Before M1 and MB were split into four-finger instances the shares were:
 
@@ -58,9 +58,11 @@ The largest share left is the bias mirror (MB against M1) and then the replica p
 threshold mismatch over six instances is about 1.6 mV against I·RS near 100 mV. Both can still be
 enlarged, at the cost of mirror current or replica current during calibration.
 
-The comparator's offset was taken by hand outside the sign-off, with the comparator_ramp deck on
-the kit's mismatch models at typical for 64 seeds: 1.1 mV sigma, of which the input pair gives
-0.8 mV and the NMOS latch pair 0.6 mV.
+The comparator's offset is 1.11 mV sigma (-2.5 to +2.5 mV) over 64 mismatch samples at typical,
+from `signoff sim signoff/carrier_lna.toml comparator_ramp --corner typical --samples 64 --at span=0.01`
+(a 10 mV span at 0.5 mV resolution; the bench's own 2 mV span leaves 5 of the 64 samples'
+thresholds outside it). Its split into about 0.8 mV from the input pair and 0.6 mV from the NMOS
+latch pair comes from an earlier run whose command was not recorded.
 
 ## Other figures at the four corners
 
@@ -95,7 +97,8 @@ took 21 CPU minutes and 3 minutes on eight cores.
 ## Bias mirror
 
 In the first build, at typical with code 19 held, M1 carried 2.771 mA and MB 460 uA, a
-ratio of 6.02 against the drawn 6. MB's current is 5 % above five times the DAC current, because
+ratio of 6.02 against the drawn 6. The run that printed these two currents is not recorded;
+they stand until the mirror-ratio row on the drawn lna_core measures the ratio. MB's current is 5 % above five times the DAC current, because
 the PMOS core copy sits at a lower source-drain voltage than the DAC's diode. Both errors are
 systematic and enter the typical constant.
 
@@ -110,7 +113,8 @@ systematic and enter the typical constant.
 - **The rf post found no column v(p2).** The measurement code reads the two ports as p1 and p2,
   while the bench named port 2 after the pin, rfout. Port 2 is now the bench node p2.
 - **The rf post could not import scikit-rf.** The post runs under the python3 on PATH, which
-  had no scikit-rf. `.ci/run` installs requirements.txt into that interpreter.
+  had no scikit-rf. `.ci/run` now makes a venv in build/venv, installs requirements.txt there
+  and puts the venv first on PATH.
 - **The DAC's PMOS copies settled too slowly at slow_cold.** A first cut with units of
   L = 0.3 um took about 60 ns to settle to a quarter step, longer than the 50 ns that the
   comparator waits. The units are now L = 0.2 um.
