@@ -22,7 +22,8 @@ meas tran v_code4 find v(code4) at=1.05u
 meas tran v_code5 find v(code5) at=1.05u
 let code = (v_code0 gt vhalf) + 2*(v_code1 gt vhalf) + 4*(v_code2 gt vhalf) + 8*(v_code3 gt vhalf) + 16*(v_code4 gt vhalf) + 32*(v_code5 gt vhalf)
 meas tran i_supply avg i(vdd) from=1.0u to=1.1u
-let power_mw = (-i_supply + 10e-6)*vsupply*1e3
+* the bench's IREF source draws its 10 uA from the same supply, so it is taken out
+let power_mw = (-i_supply - 10e-6)*vsupply*1e3
 print done_cycles code power_mw
 set code_found = $&code
 
@@ -42,6 +43,28 @@ end
 let r_rs = 0.1/(-i(vrsref))
 set r_rs_value = $&r_rs
 
+* HEADROOM
+* Schematic devices of the DAC give vds - vdsat from the model (both as magnitudes). The drawn core's devices
+* are renumbered by extraction, so their margin is vds less 2 Id/gm, M1's overdrive from
+* its measured current and gm. M2 and MBC run at half M1's current density, so M1's
+* overdrive overstates theirs.
+let sink_margin = @n.xdut.xdac.xmbit5.nsg13_lv_nmos[vds] - @n.xdut.xdac.xmbit5.nsg13_lv_nmos[vdss]
+let copy_margin = @n.xdut.xdac.xmcore1.nsg13_lv_pmos[vds] - @n.xdut.xdac.xmcore1.nsg13_lv_pmos[vdss]
+print sink_margin copy_margin
+* M1's current through Ld's series loss; the 0.3 % through Rdq is left out
+let i_m1 = (v(xdut.xld.mid) - v(xdut.d))/@r.xdut.xld.r1[resistance]
+let vds_m1 = v(xdut.xcore.x) - v(xdut.s)
+let vds_m2 = v(xdut.d) - v(xdut.xcore.x)
+let vds_mb = v(xdut.xcore.xb)
+let vds_mbc = v(xdut.icore) - v(xdut.xcore.xb)
+set i_m1_value = $&i_m1
+set vds_m1_value = $&vds_m1
+set vds_m2_value = $&vds_m2
+set vds_mb_value = $&vds_mb
+set vds_mbc_value = $&vds_mbc
+let vcas = v(xdut.vcas)
+print vcas
+
 * CORE GM AT 10 MHZ
 alter vs1 acmag=1
 ac lin 1 10meg 10meg
@@ -50,5 +73,12 @@ let gm_core = mag(i_drain)/mag(v(xdut.g) - v(xdut.s))
 let gmr = gm_core*$r_rs_value
 let gmr_dev_pct = (gmr/gmr_ref - 1)*100
 print gm_core gmr gmr_dev_pct
+
+let overdrive = 2*$i_m1_value/gm_core
+let m1_margin = $vds_m1_value - overdrive
+let m2_margin = $vds_m2_value - overdrive
+let mb_margin = $vds_mb_value - overdrive
+let mbc_margin = $vds_mbc_value - overdrive
+print overdrive m1_margin m2_margin mb_margin mbc_margin
 .endc
 .end

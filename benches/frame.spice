@@ -18,7 +18,7 @@ rrst rsts rst_n 100
 * PORT 1: 50 ohm, off-chip Lg (Q 30), pad
 vs1 e1 0 dc 0 ac 0 sin(0 {emf_tone} {f_tone} {t_tone})
 rs1 e1 p1 50 noisy=0
-xlg p1 rfin coil l=4.7n q=30
+xlg p1 rfin coil l=4.2n q=30
 cpad1 rfin 0 50f
 
 * PORT 2: pad, 50 ohm
@@ -39,5 +39,5 @@ xdut rfin p2 iref clk rst_n done code0 code1 code2 code3 code4 code5 vdd 0 carri
 
 * RS AT THIS CORNER
 * same geometry as the replica's RS, without mismatch
-xrsref nrs 0 0 rppd w=20u l=5.63u b=0 mm_ok=0
+xrsref nrs 0 0 rppd w=20u l=4.7u b=0 mm_ok=0
 vrsref nrs 0 0.1

@@ -8,30 +8,36 @@
 .subckt carrier_lna rfin rfout iref clk rst_n done code0 code1 code2 code3 code4 code5 vdd vss
 
 * INPUT
-* Cdc 2 pF: 16 ohm at 5 GHz, tuned out by the off-chip Lg
-xcdc rfin g cap_cmim w=36u l=36u
+* Cdc 2 pF: 16 ohm at 5 GHz, tuned out by the off-chip Lg. The bottom plate
+* (second node) is on rfin, where its substrate load adds to the pad's, never on the gate.
+xcdc g rfin vss cap_rfcmim w=36u l=36u
 * Ls sets Re(Zin) = wT Ls; 0.35 nH gives up 0.4 dB of S21 for 1 to 1.5 dB of S11 against 0.3 nH
-xls s vss coil l=0.35n q=12
+xls s vss coil l=0.5n q=12
 xcore g s d vcas icore vss lna_core
 
 * CASCODE BIAS
-* vcas at the supply for M1's headroom, filtered; corner near 3 MHz
-xrcas vdd vcas vss rppd w=0.5u l=20u b=0
+* Two diodes below the current density of MB and MBC, so MBC keeps about 0.25 V across
+* it at any supply and MB sees M1's drain voltage. At low supply the stack asks for more
+* than the supply and its PMOS feed clips, which leaves vcas near vdd.
+xcasd2 ncas ncas nmid vss sg13_lv_nmos w=8u l=0.13u ng=4
+xcasd1 nmid nmid vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+* filter, corner near 6 MHz
+xrcas ncas vcas vss rppd w=0.5u l=20u b=0
 xccas vcas vss cap_cmim w=40u l=40u
 
 * DRAIN TANK AND TAPPED OUTPUT
-xld vdd d coil l=1.8n q=12
+xld vdd d coil l=2.4n q=12
 * Rdq de-Qs the tank to a loaded Q near 2 so that the cap corners cost little gain
-xrdq vdd d vss rppd w=1u l=3u b=0
+xrdq vdd d vss rppd w=1u l=9u b=0
 * C1 : C2 taps the 50 ohm load up to about 300 ohm at the drain and centres the tank at 5 GHz
-xc1 d rfout cap_cmim w=20u l=20u
-xc2 rfout vss cap_cmim w=22u l=22u
+xc1 d rfout vss cap_rfcmim w=14.0u l=14.0u  $ bottom plate on the 50 ohm side
+xc2 rfout vss vss cap_rfcmim w=19.0u l=19.0u
 * 2 kohm gives rfout a DC level and the port some loss below the band, where
 * the tap alone reflects almost everything and mu sat within 0.1 % of 1
 xrout rfout vss vss rppd w=1u l=7.7u b=0
 
 * BIAS CALIBRATION
-xdac iref code0 code1 code2 code3 code4 code5 cal_en icore va vb vdd vss current_dac
+xdac iref code0 code1 code2 code3 code4 code5 cal_en icore ncas va vb vdd vss current_dac
 xrep va vb vss replica_pair
 xcmp va vb cmp_clk cmp vdd vss comparator
 xsar clk rst_n cmp cmp_clk code0 code1 code2 code3 code4 code5 cal_en done vdd vss sar_interface

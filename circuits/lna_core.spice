@@ -3,20 +3,31 @@
 * input device: 48 x 2 um at 0.13 um, gm about 24 mS at 2.8 mA, fT about 40 GHz
 * M1 and MB are drawn as instances of four fingers so that the kit's length
 * mismatch, drawn once per instance, averages as it does in one finger row
-xm1_1 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4
-xm1_2 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4
-xm1_3 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4
-xm1_4 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4
-xm1_5 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4
-xm1_6 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4
-xm1_7 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4
-xm1_8 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4
-xm1_9 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4
-xm1_10 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4
-xm1_11 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4
-xm1_12 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4
-* cascode: twice M1 so that M1 keeps about 0.36 V at 1.08 V with vcas at the supply
-xm2 d vcas x vss sg13_lv_nmos w=192u l=0.13u ng=96
+xm1_1 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
+xm1_2 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
+xm1_3 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
+xm1_4 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
+xm1_5 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
+xm1_6 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
+xm1_7 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
+xm1_8 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
+xm1_9 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
+xm1_10 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
+xm1_11 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
+xm1_12 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
+* cascode: twice M1, one eight-finger RF cell above each M1 cell
+xm2_1 d vcas x vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
+xm2_2 d vcas x vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
+xm2_3 d vcas x vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
+xm2_4 d vcas x vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
+xm2_5 d vcas x vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
+xm2_6 d vcas x vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
+xm2_7 d vcas x vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
+xm2_8 d vcas x vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
+xm2_9 d vcas x vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
+xm2_10 d vcas x vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
+xm2_11 d vcas x vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
+xm2_12 d vcas x vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
 
 * BIAS MIRROR
 * MB is M1/6 (8 of M1's 2 um fingers) and MBC is M2/6 on the same vcas, so MB sees M1's drain voltage
@@ -28,9 +39,4 @@ xrb icore g vss rppd w=0.5u l=48u b=0
 * CB filters the mirror's noise off the gate, corner near 6 kHz with RB
 xcb icore vss cap_cmim w=30u l=30u
 
-* WIRE LOADS (estimate, until drawn)
-cwg g vss 8f
-cwx x vss 10f
-cwd d vss 15f
-cws s vss 10f
 .ends lna_core

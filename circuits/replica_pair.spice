@@ -36,10 +36,5 @@ xmr24 vb vb rs vss sg13_lv_nmos w=8u l=0.13u ng=4
 
 * RS: wide rppd for low mismatch; sets gm(MA) = 1/RS at balance
 * l = 5.63 um puts the typical balance at code 18.5, the middle of a DAC step
-xrs rs vss vss rppd w=20u l=5.63u b=0
-
-* WIRE LOADS (estimate, until drawn)
-cwa va vss 20f
-cwb vb vss 40f
-cws rs vss 20f
+xrs rs vss vss rppd w=20u l=4.7u b=0
 .ends replica_pair
