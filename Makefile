@@ -1,13 +1,21 @@
 IVERILOG ?= iverilog
 PYTHON   ?= python3
 BUILD    := build
-CONFIGS  := $(wildcard signoff/*.toml)
+VENV     := $(BUILD)/venv
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-RTL := rtl/sar_cosim.sv rtl/sar_search.sv
+# the rf bench's post runs under the python3 that PATH finds
+WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 
-.PHONY: all cosim test pytest signoff typical clean
+RTL    := rtl/sar_cosim.sv rtl/sar_search.sv
+LAYOUT := lna_core replica_pair comparator
+GDS    := $(LAYOUT:%=$(BUILD)/gds/%.gds)
 
-all: cosim
+CROSSINGS := ff_hot_low,ss_hot_low,ff_cold_high,ss_cold_low,tt_1v08,tt_1v32,ss_hot_low_iref_low,ss_hot_low_iref_high,ff_cold_high_iref_low,ff_cold_high_iref_high
+
+.PHONY: all cosim layout venv test pytest signoff typical crossings clean
+
+all: cosim layout
 
 # COSIMULATION
 cosim: $(BUILD)/sar_cosim.vvp
@@ -18,22 +26,43 @@ $(BUILD)/sar_cosim.vvp: $(RTL) | $(BUILD)
 $(BUILD):
 	mkdir -p $@
 
+# LAYOUT
+# PYTHON_EXE is the python with the klayout module
+layout: $(GDS)
+
+$(BUILD)/gds/%.gds: layout/%.py layout/core.py layout/kit.py
+	@test -n "$(PYTHON_EXE)" || { echo "ERROR: PYTHON_EXE (a python with the klayout module) is not set"; exit 1; }
+	$(PYTHON_EXE) layout/core.py $*
+
+# PYTHON PACKAGES
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # TESTS
 test: pytest signoff
 
-pytest:
-	$(PYTHON) -m pytest -q tests
+pytest: venv
+	$(WITH_VENV) python3 -m pytest -q tests
 
 # every configuration whole; the pending list is printed first
-signoff: all
+signoff: all venv
 	@echo "signoff/pending:"; cat signoff/pending
-	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
-	  signoff run $$config || exit $$?; \
+	@for config in $(CONFIGS); do \
+	  $(WITH_VENV) signoff run $$config || exit $$?; \
 	done
 
 # the calibrated amplifier at typical: search, hold, gm, power, S-parameters, noise, tone
-typical: all
-	signoff sim signoff/carrier_lna.toml cal rf tone --corner typical --samples 0
+typical: all venv
+	$(WITH_VENV) signoff sim signoff/carrier_lna.toml cal rf tone --corner typical --samples 0
+
+# outside CI: the shortest bench of each block at the crossings, then the table in doc/
+crossings: all venv
+	$(WITH_VENV) signoff sim benches/crossings.toml cal rf comparator_ramp --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings
+	$(WITH_VENV) python3 benches/crossings_table.py $(BUILD)/crossings > doc/crossings.md
 
 clean:
 	rm -rf $(BUILD)

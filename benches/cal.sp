@@ -6,6 +6,7 @@ carrier-lna calibration: search, hold, core gm times RS, supply power
 .csparam vsupply={vdd}
 .csparam period={tclk}
 .csparam gmr_ref={gmr_typical}
+.csparam iref_value={10u*iref_scale}
 
 .control
 * SEARCH
@@ -22,8 +23,8 @@ meas tran v_code4 find v(code4) at=1.05u
 meas tran v_code5 find v(code5) at=1.05u
 let code = (v_code0 gt vhalf) + 2*(v_code1 gt vhalf) + 4*(v_code2 gt vhalf) + 8*(v_code3 gt vhalf) + 16*(v_code4 gt vhalf) + 32*(v_code5 gt vhalf)
 meas tran i_supply avg i(vdd) from=1.0u to=1.1u
-* the bench's IREF source draws its 10 uA from the same supply, so it is taken out
-let power_mw = (-i_supply - 10e-6)*vsupply*1e3
+* the bench's IREF source draws from the same supply, so it is taken out
+let power_mw = (-i_supply - iref_value)*vsupply*1e3
 print done_cycles code power_mw
 set code_found = $&code
 

@@ -3,10 +3,11 @@
 .param hold=0 held_code=0
 .param tclk=100n trel=225n
 .param emf_tone=0 f_tone=5g t_tone=1u
+.param iref_scale=1
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
-iref vdd iref 10u
+iref vdd iref {10u*iref_scale}
 
 * CLOCK AND RESET
 * 10 MHz, 1 ns edges, through 100 ohm of driver; rst_n released between clock edges

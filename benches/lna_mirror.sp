@@ -1,0 +1,24 @@
+carrier-lna core: M1 to MB bias mirror ratio
+.include ../circuits/lna_core.spice
+
+* 5 x 2.5 uA x (16 + 18), the DAC's core copy at the typical code
+.param icore_a=425u
+* stands in for the cascode bias of the level above
+.param vcas_v=1.0
+.csparam icore_ref={icore_a}
+
+vdd vdd 0 {vdd}
+iicore vdd icore {icore_a}
+vdrain vdd d 0
+rls s 0 1
+vcas ncas 0 {vcas_v}
+rcas ncas vcas 1k
+
+xdut g s d vcas icore 0 lna_core
+
+.control
+op
+let mirror_ratio = i(vdrain)/icore_ref
+print mirror_ratio
+.endc
+.end
