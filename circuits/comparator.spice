@@ -3,11 +3,14 @@
 * STRONGARM LATCH
 * Evaluates while clk is high. There is half a clock period to decide, so the
 * input pair and the latch are long and wide for offset, not speed: about
-* 1.1 mV sigma, of which the input pair (WL = 64 um2 each) gives 0.8 mV and
-* the NMOS latch pair most of the rest.
+* 0.8 to 1.0 mV sigma over the corners, most of it from the input pair
+* (WL = 64 um2 each) and the rest from the NMOS latch pair.
 xtail tail clk vss vss sg13_lv_nmos w=8u l=0.13u ng=4
-xinp dp inp tail vss sg13_lv_nmos w=64u l=1u ng=32
-xinn dn inn tail vss sg13_lv_nmos w=64u l=1u ng=32
+* Each input device is two halves in parallel, drawn A B B A.
+xinp1 dp inp_gate tail vss sg13_lv_nmos w=32u l=1u ng=16
+xinp2 dp inp_gate tail vss sg13_lv_nmos w=32u l=1u ng=16
+xinn1 dn inn_gate tail vss sg13_lv_nmos w=32u l=1u ng=16
+xinn2 dn inn_gate tail vss sg13_lv_nmos w=32u l=1u ng=16
 xlnp om op dp vss sg13_lv_nmos w=16u l=0.5u ng=8
 xlnn op om dn vss sg13_lv_nmos w=16u l=0.5u ng=8
 xlpp om op vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4
@@ -17,8 +20,17 @@ xlpn op om vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4
 * The tail kicks both inputs by about 20 mV at the start of each evaluation.
 * Through source impedances that differ by 10 % that became a 2 mV offset;
 * matched 3 pF here hold the kick common to both inputs.
-xcinp inp vss cap_cmim w=44u l=44u
-xcinn inn vss cap_cmim w=44u l=44u
+xcinp inp_gate vss cap_cmim w=44u l=44u
+xcinn inn_gate vss cap_cmim w=44u l=44u
+
+* INPUT SERIES RESISTORS
+* The loop drives inp (va) through about 74 ohm and inn (vb) through 126 ohm at low
+* frequency, and the DAC's drain capacitance makes the two alike at the tail's edge. No
+* single resistor matched both, and the kick left +2 to +3.5 mV of offset in the loop.
+* 2 kohm on each side swamps the difference, while 6 ns with the 3 pF is well inside
+* the 50 ns that the inputs have to settle. inp's is 52 ohm longer for RS's share.
+xrin inp inp_gate vss rppd w=1u l=7.9u b=0
+xrinn inn inn_gate vss rppd w=1u l=7.7u b=0
 
 * PRECHARGE
 * The inner nodes are precharged too, so no charge left from the last
@@ -52,14 +64,4 @@ xrn2 q qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xop out qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xon out qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* WIRE LOADS, ESTIMATED UNTIL DRAWN
-cwop op vss 3f
-cwom om vss 3f
-cwdp dp vss 2f
-cwdn dn vss 2f
-cwq q vss 2f
-cwsm sm vss 1f
-cwrp rp vss 1f
-cwqb qb vss 2f
-cwout out vss 3f
 .ends comparator
