@@ -1,8 +1,8 @@
 carrier-lna calibration: search, hold, core gm times RS, supply power
 .include frame.spice
 
-* typical gm x RS without mismatch, from this bench at the typical corner
-.param gmr_typical=1.7962
+* typical gm x RS without mismatch, from this bench at the typical corner on the extracted core
+.param gmr_typical=1.7095
 .csparam vsupply={vdd}
 .csparam period={tclk}
 .csparam gmr_ref={gmr_typical}
@@ -10,7 +10,10 @@ carrier-lna calibration: search, hold, core gm times RS, supply power
 
 .control
 * SEARCH
+* at reltol 1e-3, which halves the time of this transient; the hold goes back to 1e-4
+option reltol=1e-3
 tran 0.2n 1.1u
+option reltol=1e-4
 let vhalf = vsupply/2
 meas tran t_release when v(rst_n)=$&vhalf rise=1
 meas tran t_done when v(done)=$&vhalf rise=1

@@ -5,7 +5,10 @@ carrier-lna two-port: search, hold, S-parameters 0.5 to 20 GHz, noise over the b
 
 .control
 * SEARCH
+* at reltol 1e-3, which halves the time of this transient; the hold goes back to 1e-4
+option reltol=1e-3
 tran 0.2n 1.0u
+option reltol=1e-4
 let vhalf = vsupply/2
 meas tran v_code0 find v(code0) at=0.98u
 meas tran v_code1 find v(code1) at=0.98u

@@ -11,8 +11,9 @@
 * Cdc 2 pF: 16 ohm at 5 GHz, tuned out by the off-chip Lg. The bottom plate
 * (second node) is on rfin, where its substrate load adds to the pad's, never on the gate.
 xcdc g rfin vss cap_rfcmim w=36u l=36u
-* Ls sets Re(Zin) = wT Ls; 0.35 nH gives up 0.4 dB of S21 for 1 to 1.5 dB of S11 against 0.3 nH
-xls s vss coil l=0.5n q=12
+* Ls sets Re(Zin) = wT Ls. The drawn core's gate ring adds about 50 fF at the gate, which
+* lowers wT, so Ls is 0.7 nH; 3 pH of it is M1's drawn source route, so the coil is 0.697 nH.
+xls s vss coil l=0.697n q=12
 xcore g s d vcas icore vss lna_core
 
 * CASCODE BIAS
@@ -27,11 +28,12 @@ xccas vcas vss cap_cmim w=40u l=40u
 
 * DRAIN TANK AND TAPPED OUTPUT
 xld vdd d coil l=2.4n q=12
-* Rdq de-Qs the tank to a loaded Q near 2 so that the cap corners cost little gain
+* Rdq (2.4 kohm) and Ld's loss (900 ohm) with the tap give about 250 ohm at the drain,
+* a loaded Q near 3.3, so the cap corners move the band edges by under 1 dB
 xrdq vdd d vss rppd w=1u l=9u b=0
-* C1 : C2 taps the 50 ohm load up to about 300 ohm at the drain and centres the tank at 5 GHz
-xc1 d rfout vss cap_rfcmim w=14.0u l=14.0u  $ bottom plate on the 50 ohm side
-xc2 rfout vss vss cap_rfcmim w=19.0u l=19.0u
+* C1 : C2 taps the 50 ohm load up to about 400 ohm at the drain and centres the tank at 5 GHz
+xc1 d rfout vss cap_rfcmim w=14.5u l=14.5u  $ bottom plate on the 50 ohm side
+xc2 rfout vss vss cap_rfcmim w=19.7u l=19.7u
 * 2 kohm gives rfout a DC level and the port some loss below the band, where
 * the tap alone reflects almost everything and mu sat within 0.1 % of 1
 xrout rfout vss vss rppd w=1u l=7.7u b=0

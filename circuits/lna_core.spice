@@ -1,6 +1,6 @@
 .subckt lna_core g s d vcas icore vss
 * SIGNAL PATH
-* input device: 48 x 2 um at 0.13 um, gm about 24 mS at 2.8 mA, fT about 40 GHz
+* input device: 48 x 2 um at 0.13 um, gm about 26 mS at 3.3 mA after calibration
 * M1 and MB are drawn as instances of four fingers so that the kit's length
 * mismatch, drawn once per instance, averages as it does in one finger row
 xm1_1 x g s vss sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
@@ -36,7 +36,8 @@ xmb_2 xb icore vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 xmbc icore vcas xb vss sg13_lv_nmos w=32u l=0.13u ng=16
 * RB 25 kohm: its noise against the 50 + j176 ohm gate source costs about 0.03 of F - 1
 xrb icore g vss rppd w=0.5u l=48u b=0
-* CB filters the mirror's noise off the gate, corner near 6 kHz with RB
+* CB shunts the mirror's noise at icore, near 500 MHz against 1/gm of MB; RB with
+* the gate's 2 pF of Cdc adds a pole near 3 MHz
 xcb icore vss cap_cmim w=30u l=30u
 
 .ends lna_core

@@ -35,6 +35,6 @@ xmr23 vb vb rs vss sg13_lv_nmos w=8u l=0.13u ng=4
 xmr24 vb vb rs vss sg13_lv_nmos w=8u l=0.13u ng=4
 
 * RS: wide rppd for low mismatch; sets gm(MA) = 1/RS at balance
-* l = 5.63 um puts the typical balance at code 18.5, the middle of a DAC step
+* l = 4.7 um sets the core near 3.3 mA at typical, for S21 margin on the RF model
 xrs rs vss vss rppd w=20u l=4.7u b=0
 .ends replica_pair

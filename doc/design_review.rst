@@ -5,7 +5,9 @@ The plan was reviewed by reading before any design work. Each reviewer worked co
 through it (headroom, range, stability and start-up at the worst corner, the logic's sequences,
 the CPU time of the longest run) and reported only faults that could be shown with a failing case.
 A second reading of the plan against the specification added row S1. Nothing was simulated in
-either review, so the numbers below are hand estimates that the benches then measure.
+either review, so the numbers in rows R1 to R11 and S1 are hand estimates that the benches then
+measure. Rows R12 to R16 come from a later review of the first build, which read the netlists,
+benches and notes and ran short simulations to show each case.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +109,44 @@ either review, so the numbers below are hand estimates that the benches then mea
        RB and CB, so the shared row is drawn in one cell.
      - cal bench (gm_r_spread); the drawn lna_core with its gm and mirror-ratio rows (not
        drawn yet)
+   * - R12
+     - The signal path used the kit's plain transistor model (rfmode=0), which leaves out gate
+       resistance, non-quasi-static effects and the RF-fitted gate charge. With rfmode=1 on M1
+       and M2 alone, S11 was -6.6 dB at typical and S21 10.8 dB at slow_hot.
+     - serious
+     - M1 and M2 on rfmode=1, drawn as the kit's rfnmos cell. Cdc, C1 and C2 became rfcmim,
+       the core current rose about 20 % (RS l = 4.7 um), and Lg, Ls and the tank were
+       retuned, first on the schematic and then on the extracted core.
+     - rf at every corner (s11_band, s21_band) on the extracted core; the schematic-only run
+       named in the design notes
+   * - R13
+     - vcas sat at the supply, so MBC left saturation above about 1.2 V and MB no longer saw
+       M1's drain voltage. gm RS moved by +3.35 % at tt, 27 C, 1.32 V against +0.07 % at 1.08 V.
+     - serious
+     - vcas comes from a stack of two NMOS diodes fed by a PMOS copy of the DAC current. At
+       low supply the feed clips and vcas stays near the supply.
+     - cal at tt with vdd 1.08 and 1.32 V in the crossings run; cal prints the saturation
+       margins at every corner
+   * - R14
+     - Cdc's bottom plate sat on M1's gate, where its substrate load lowers the gate's
+       impedance and adds noise.
+     - serious
+     - Cdc is an rfcmim (with its substrate network) whose bottom plate is on rfin. C1's
+       bottom plate is on rfout and C2's on ground, both also rfcmim.
+     - rf at every corner (nf_band, s11_band)
+   * - R15
+     - The loop presents about 74 ohm behind va and 126 ohm behind vb, so the tail's kick left
+       an offset of about -1.5 mV that the ramp bench, at 100 ohm on both sides, did not see.
+     - moderate
+     - An rppd of 52 ohm, as wide as RS so that it tracks RS, in series with the comparator's
+       inp side. comparator_ramp drives the inputs through 74 and 126 ohm.
+     - comparator_ramp on the extracted comparator (offset_sigma, 30 samples at each corner);
+       cal (gm_r_spread)
+   * - R16
+     - Extraction is capacitance only, so the series metal at RS and the inductance of M1's
+       source route are not simulated.
+     - moderate
+     - RS is drawn with wide metal and via arrays, about 0.5 ohm in series (about -0.7 % of
+       gm RS). M1's source route is about 3 pH and 0.45 ohm, and the 3 pH is taken out of the
+       Ls coil. The estimates are in the layout notes.
+     - the layout notes; rf and cal on the extracted core
