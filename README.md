@@ -26,29 +26,30 @@ with an rppd resistor RS in the wide side) sits at its constant-gm point. The co
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), after calibration. The calibration
-rows come from `signoff sim signoff/carrier_lna.toml cal --corner typical,slow_hot,fast_cold,slow_cold`
-(each corner without mismatch, then eight mismatch samples a corner), the others from
-`signoff sim signoff/carrier_lna.toml rf tone --corner typical,slow_hot,fast_cold,slow_cold`.
+All figures are after calibration, from `signoff run signoff/carrier_lna.toml` at commit
+dee930f (run E of the design notes), with lna_core, replica_pair and the comparator simulated
+from the extraction of their layout and current_dac as a schematic. Each corner is run without
+mismatch, and the calibration again with eight mismatch samples a corner.
 
 | figure | limit | typical | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|---|
-| searched code | 1 to 62 | 18 | 19 | 17 | 16 |
+| searched code | 1 to 62 | 29 | 30 | 27 | 26 |
 | cycles from reset release to done | at most 8 | 8 | 8 | 8 | 8 |
-| S21, lowest in band (dB) | at least 11 | 13.32 | 12.63 | 13.83 | 12.82 |
-| S11, highest in band (dB) | at most -8 | -11.39 | -10.79 | -11.53 | -11.45 |
-| NF, highest in band (dB) | at most 4.0 | 1.25 | 1.55 | 0.93 | 1.03 |
-| Rollett K, lowest 0.5 to 20 GHz | above 1 | 3.83 | 4.01 | 3.90 | 4.83 |
-| mu, lowest 0.5 to 20 GHz | above 1 | 1.008 | 1.007 | 1.009 | 1.007 |
-| gm·RS against typical, no mismatch | | 0.0 % | -2.1 % | +3.1 % | +0.5 % |
-| gm·RS against typical, 8 mismatch samples | within 15 % | -2.2 to +4.6 % | -4.6 to +2.2 % | +0.8 to +7.8 % | -3.6 to +4.5 % |
-| supply power (mW) | at most 10 at typical | 4.04 | 3.41 | 4.83 | 2.95 |
-| 5 GHz tone gain, transient (dB) | at least 11 at typical | 13.68 | 13.12 | 14.01 | 13.40 |
+| S21, lowest in band (dB) | at least 11 | 13.45 | 13.09 | 12.80 | 13.53 |
+| S11, highest in band (dB) | at most -8 | -11.74 | -11.79 | -11.81 | -12.31 |
+| NF, highest in band (dB) | at most 4.0 | 1.35 | 1.67 | 1.05 | 1.12 |
+| Rollett K, lowest 0.5 to 20 GHz | above 1 | 3.50 | 3.66 | 3.44 | 3.83 |
+| mu, lowest 0.5 to 20 GHz | above 1 | 1.020 | 1.020 | 1.019 | 1.020 |
+| gm·RS against typical, no mismatch | | 0.0 % | -2.7 % | -0.4 % | +1.2 % |
+| gm·RS against typical, 8 mismatch samples | within 15 % | -3.1 to +3.1 % | -5.1 to +1.1 % | -2.9 to +3.2 % | -3.0 to +4.6 % |
+| supply power (mW) | at most 10 at typical | 5.00 | 4.23 | 5.75 | 3.61 |
+| 5 GHz tone gain, transient (dB) | at least 11 at typical | 14.06 | | | |
 
-Input P1dB and the model's agreement with the transistors come from the behavioural model,
-which is not built yet. The rows and parts still open are listed in signoff/pending.
-doc/design_notes.md has the measurements behind this table and doc/design_review.rst the review
-of the plan.
+The comparator's offset sigma, its drawn-block rows and the crossings of process, supply,
+temperature, passives and IREF are in doc/design_notes.md and doc/crossings.md. Input P1dB and
+the model's agreement with the transistors come from the behavioural model, which is not built
+yet. The rows and parts still open are listed in signoff/pending, and doc/design_review.rst
+holds the review of the plan and of the first build.
 
 ## Blocks
 
@@ -57,13 +58,26 @@ of the plan.
 | circuits/lna_core.spice | M1 and its cascode M2, the bias mirror MB with its cascode copy, RB and CB |
 | circuits/current_dac.spice | 6-bit current DAC on a 16-unit base, PMOS copies to the core and the two replica branches |
 | circuits/replica_pair.spice | MA and MR (1 : 4) with RS |
-| circuits/comparator.spice | StrongARM latch, SR latch, output inverter |
+| circuits/comparator.spice | StrongARM latch with 2 kohm input resistors and 3 pF input capacitors, SR latch, output inverter |
 | circuits/sar_interface.spice | cosimulation of the search logic, its bridges and kit-cell drivers |
-| circuits/carrier_lna.spice | the level above: Cdc, Ls, Ld, Rdq, C1, C2, cascode bias, decoupling |
+| circuits/carrier_lna.spice | the level above: Cdc, Ls, Ld, Rdq, C1, C2, the cascode bias stack, decoupling |
 | circuits/coils.spice | lumped coil model: series L and R for Q at 5 GHz, shunt C for self-resonance |
 | rtl/sar_search.sv | reset synchroniser and successive-approximation search |
-| benches/ | cal, rf and tone decks, the rf bench's post, and comparator_ramp (threshold and hysteresis of the comparator alone) |
+| layout/ | the klayout.db script that draws lna_core, replica_pair and the comparator, its notes, and the LU.b measure |
+| benches/ | cal, rf and tone decks, the rf bench's post, comparator_ramp (the comparator alone), comparator_loop (the comparator on the replica pair), lna_mirror, replica_balance, and the crossings configuration with its table script |
 | measure/ | S-parameters, Rollett K, mu and noise figure from the simulator's output |
+
+## Drawn blocks
+
+| cell | size (um) | sign-off | row of its own |
+|---|---|---|---|
+| lna_core | 95.6 x 31.2 | signoff/lna_core.toml | M1 to MB current ratio at the typical code, 5.82 to 6.18 |
+| replica_pair | 29.0 x 54.8 | signoff/replica_pair.toml | code at which the pair balances with equal branch currents, 1 to 62 |
+| comparator | 123.4 x 51.0 | signoff/comparator.toml | input offset sigma at most 3 mV over 30 samples, at every corner |
+
+Each is DRC clean and LVS matched in CI, and its extraction stands in the amplifier's sign-off.
+current_dac stays a schematic. layout/README.md has the estimates that a capacitance-only
+extraction leaves out.
 
 ## Pins
 
@@ -80,24 +94,29 @@ of the plan.
 
 ## Running
 
-The benches need the Python packages of requirements.txt in the python3 that PATH finds
-(`python3 -m pip install -r requirements.txt`, best in a venv). The calibrated amplifier at
-typical (search, hold, gm and power, S-parameters and noise, then a 5 GHz tone), printing its
-figures, in about a minute:
+Every target makes its own Python venv in build/venv from requirements.txt and draws the layout
+into build/gds/ first. The calibrated amplifier at typical (search, hold, gm and power,
+S-parameters and noise, then a 5 GHz tone), printing its figures, in a few minutes:
 
     make typical
 
-The tests, as CI runs them (the measurement code's pytest suite, then `signoff run` on every
-configuration in signoff/):
+The tests, as CI runs them (the pytest suite, then `signoff run` on every configuration in
+signoff/):
 
     make test
+
+The shortest bench of each block at the crossings, outside CI, which regenerates
+doc/crossings.md:
+
+    make crossings
 
 `.ci/run` installs what the tests need on a fresh machine and then runs `make test`.
 
 ## Tools
 
 The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, the IHP SG13G2 kit under
-PDK_ROOT, Python 3 with the packages in requirements.txt (NumPy, SciPy, scikit-rf, pytest), and
+PDK_ROOT, Python 3 with the packages in requirements.txt (NumPy, SciPy, scikit-rf, pytest), a
+Python with KLayout's klayout module named by PYTHON_EXE (for the layout), and
 `signoff`, the sign-off command installed on the machine. `signoff` judges every row of the
 specification. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF
 OPEN means that everything that failed is on the list of open items in signoff/pending. Every
