@@ -61,7 +61,10 @@ typical: all venv
 
 # outside CI: the shortest bench of each block at the crossings, then the table in doc/
 crossings: all venv
-	$(WITH_VENV) signoff sim benches/crossings.toml cal rf comparator_ramp --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings
+	@# a missed row makes signoff sim exit 1; the table records it with the rest
+	git describe --always --dirty > $(BUILD)/crossings.commit
+	$(WITH_VENV) signoff sim benches/crossings.toml cal rf comparator_ramp --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings \
+	  || echo "crossings: signoff sim exited non-zero, see the verdict in doc/crossings.md"
 	$(WITH_VENV) python3 benches/crossings_table.py $(BUILD)/crossings > doc/crossings.md
 
 clean:
