@@ -138,10 +138,14 @@ benches and notes and ran short simulations to show each case.
      - The loop presents about 74 ohm behind va and 126 ohm behind vb, so the tail's kick left
        an offset of about -1.5 mV that the ramp bench, at 100 ohm on both sides, did not see.
      - moderate
-     - An rppd of 52 ohm, as wide as RS so that it tracks RS, in series with the comparator's
-       inp side. comparator_ramp drives the inputs through 74 and 126 ohm.
+     - A 2 kohm rppd in series with each input (inp's 52 ohm longer, for RS's share), which
+       swamps the difference between the two sources at every frequency while the inputs
+       still settle in about 6 ns. A single 52 ohm resistor matched the low-frequency values
+       but left +2 to +3.5 mV in the loop, where the DAC's drains and the kit buffer's fast
+       clock edges change the kick. comparator_ramp drives through 74 and 126 ohm with 1.1 pF
+       and 50 ps edges, and comparator_loop measures the threshold on the replica itself.
      - comparator_ramp on the extracted comparator (offset_sigma, 30 samples at each corner);
-       cal (gm_r_spread)
+       comparator_loop; cal (gm_r_spread)
    * - R16
      - Extraction is capacitance only, so the series metal at RS and the inductance of M1's
        source route are not simulated.

@@ -1,108 +1,156 @@
 # Design notes
 
-These notes keep what the first transistor-level build of carrier-lna measured, and every design
-failure met on the way with its cause and fix. All figures here come from the schematic (no block
-is drawn yet) and name the `signoff sim` run that made them. The two runs behind the tables are:
+These notes keep what carrier-lna measures and every design failure met on the way, with its
+cause and fix. Each figure names the run that made it and says which netlist it comes from.
+"Extracted" means that lna_core, replica_pair and the comparator are simulated from Magic's
+extraction of their layout (capacitance only), while current_dac and the kit's logic cells stay
+schematics; the sign-off prints such rows as "met on the schematic" because some cells have no
+layout. The runs are:
 
-- run A: `signoff sim signoff/carrier_lna.toml cal --corner typical,slow_hot,fast_cold,slow_cold`
-  (the cal bench at each corner without mismatch, then eight mismatch samples a corner)
-- run B: `signoff sim signoff/carrier_lna.toml rf tone comparator_ramp --corner typical,slow_hot,fast_cold,slow_cold`
+- run E: `signoff run signoff/carrier_lna.toml` at commit dee930f, extracted. Each of the four
+  corners without mismatch, then eight mismatch samples a corner for the calibration.
+- run S: `signoff sim signoff/carrier_lna.toml rf --corner typical,slow_hot,fast_cold,slow_cold`
+  at commit a0f9b10, the schematic retuned on the RF model before any block was drawn.
+- run C: `signoff run signoff/comparator.toml` and
+  `signoff sim signoff/carrier_lna.toml comparator_loop`, extracted.
+- run X: `make crossings`, extracted; its table is generated into doc/crossings.md.
 
 ## Calibration over corners, without mismatch
 
-From run A. The typical-corner constant of the cal bench is gm·RS = 1.7962, taken from the
-typical run itself.
+From run E. The typical-corner constant of the cal bench is gm·RS = 1.7095, taken from the
+typical run itself on the extracted core.
 
-| corner | code | gm (mS) | gm·RS | deviation from typical | power (mW) |
-|---|---|---|---|---|---|
-| typical | 18 | 23.43 | 1.796 | 0.0 % | 4.04 |
-| slow_hot | 19 | 20.77 | 1.758 | -2.1 % | 3.41 |
-| fast_cold | 17 | 26.87 | 1.852 | +3.1 % | 4.83 |
-| slow_cold | 16 | 21.64 | 1.805 | +0.5 % | 2.95 |
+| corner | code | gm (mS) | gm·RS | deviation from typical | power (mW) | vcas (V) |
+|---|---|---|---|---|---|---|
+| typical | 29 | 26.48 | 1.710 | 0.0 % | 5.00 | 1.049 |
+| slow_hot | 30 | 23.36 | 1.664 | -2.7 % | 4.23 | 1.031 |
+| fast_cold | 27 | 29.28 | 1.702 | -0.4 % | 5.75 | 1.028 |
+| slow_cold | 26 | 24.64 | 1.731 | +1.2 % | 3.61 | 1.070 |
 
-The systematic drift of gm·RS over the four corners is -2.1 % to +3.1 %, a spread of 5.2 %,
-which is about the 5 % that the plan left for it. The codes span only 16 to 19, well inside the
-11 to 38 that the plan expected, because the kit's corners move the constant-gm current less than
-the square-law estimate did.
+The systematic drift over the four corners is -2.7 % to +1.2 %, a spread of 3.9 %, against
+5.2 % in the first build. The core current rose by about 20 % in the retune (RS from l = 5.63
+to 4.7 um), which moved the typical code from 18 to 29.
 
-The typical balance sits in the middle of a DAC step. With the comparator and the search taken
-out (current DAC and replica pair alone, code forced, cal_en high, an .op sweep at typical in a
-deck that is not kept in the project), V(va) - V(vb) changes by about 2 mV per code. Interpolating between sweeps with RS at
-l = 5.62 and 5.64 um, l = 5.63 um puts its zero crossing near code 18.5.
+With the comparator's offset near zero in the loop (see below), the search keeps the largest
+code at which V(va) is still above V(vb). At typical that difference is +0.55 mV at code 29 and
+about -1.0 mV at code 30 (DAC and replica alone, code held, from a scratch deck that is not
+kept), so the typical balance sits about a third of the way into its DAC step rather than at
+its middle.
 
 ## Calibration with mismatch
 
-From run A, eight samples a corner at the sign-off's fixed seeds.
+From run E, eight samples a corner at the sign-off's fixed seeds.
 
-| corner | codes | gm·RS deviation, range | sigma |
-|---|---|---|---|
-| typical | 17 to 21 | -2.2 to +4.6 % | 2.2 % |
-| slow_hot | 17 to 22 | -4.6 to +2.2 % | 2.3 % |
-| fast_cold | 16 to 20 | +0.8 to +7.8 % | 2.3 % |
-| slow_cold | 14 to 18 | -3.6 to +4.5 % | 2.8 % |
+| corner | codes | gm·RS deviation, range |
+|---|---|---|
+| typical | 27 to 31 | -3.1 to +3.1 % |
+| slow_hot | 28 to 33 | -5.1 to +1.1 % |
+| fast_cold | 25 to 30 | -2.9 to +3.2 % |
+| slow_cold | 23 to 28 | -3.0 to +4.6 % |
 
-All 32 samples hold the specification's 15 %, the worst at +7.8 % (fast_cold). The random part
-was split by block at typical with 32 samples, each time in a copy of the project where every
-device outside one block had mm_ok=0 (`signoff sim signoff/carrier_lna.toml cal --corner typical --samples 32`
-in each copy). Before M1 and MB were split into four-finger instances the shares were:
+All 32 samples hold the specification's 15 %, the worst at -5.1 % (slow_hot). The split of the
+random part by block was measured on the first build's schematic and is not repeated here.
 
-| block with mismatch | gm·RS sigma |
-|---|---|
-| all | 3.7 % |
-| comparator only | 1.0 % |
-| replica_pair only | 1.7 % |
-| lna_core only | 2.0 % (1.5 % after the split) |
-| current_dac only | 0.7 % |
+## RF figures at the four corners
 
-The largest share left is the bias mirror (MB against M1) and then the replica pair's MA, whose
-threshold mismatch over six instances is about 1.6 mV against I·RS near 100 mV. Both can still be
-enlarged, at the cost of mirror current or replica current during calibration.
-
-The comparator's offset is 1.11 mV sigma (-2.5 to +2.5 mV) over 64 mismatch samples at typical,
-from `signoff sim signoff/carrier_lna.toml comparator_ramp --corner typical --samples 64 --at span=0.01`
-(a 10 mV span at 0.5 mV resolution; the bench's own 2 mV span leaves 5 of the 64 samples'
-thresholds outside it). Its split into about 0.8 mV from the input pair and 0.6 mV from the NMOS
-latch pair comes from an earlier run whose command was not recorded.
-
-## Other figures at the four corners
-
-From run B, after calibration:
+From run E (extracted) and run S (schematic before drawing), after calibration.
 
 | figure | typical | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|
-| S21 minimum in band (dB) | 13.32 | 12.63 | 13.83 | 12.82 |
-| S21 at 5 GHz (dB) | 13.70 | 13.20 | 14.06 | 13.40 |
-| S11 maximum in band (dB) | -11.39 | -10.79 | -11.53 | -11.45 |
-| S22 maximum in band (dB) | -12.36 | -11.59 | -8.69 | -12.17 |
-| NF maximum in band (dB) | 1.25 | 1.55 | 0.93 | 1.03 |
-| K minimum, 0.5 to 20 GHz | 3.83 | 4.01 | 3.90 | 4.83 |
-| mu minimum, 0.5 to 20 GHz | 1.008 | 1.007 | 1.009 | 1.007 |
-| 5 GHz tone gain, transient (dB) | 13.68 | 13.12 | 14.01 | 13.40 |
+| S21 minimum in band (dB), extracted | 13.45 | 13.09 | 12.80 | 13.53 |
+| S21 at 5 GHz (dB), extracted | 14.09 | 13.73 | 13.81 | 14.15 |
+| S11 maximum in band (dB), extracted | -11.74 | -11.79 | -11.81 | -12.31 |
+| S22 maximum in band (dB), extracted | -7.36 | -10.35 | -4.66 | -10.78 |
+| NF maximum in band (dB), extracted | 1.35 | 1.67 | 1.05 | 1.12 |
+| K minimum, 0.5 to 20 GHz, extracted | 3.50 | 3.66 | 3.44 | 3.83 |
+| mu minimum, 0.5 to 20 GHz, extracted | 1.020 | 1.020 | 1.019 | 1.020 |
+| 5 GHz tone gain, transient (dB), extracted | 14.06 | | | |
+| S21 minimum in band (dB), schematic, run S | 13.42 | 13.26 | 13.07 | 13.62 |
+| S11 maximum in band (dB), schematic, run S | -12.80 | -12.43 | -12.59 | -13.16 |
+| NF maximum in band (dB), schematic, run S | 1.47 | 1.79 | 1.14 | 1.20 |
 
-mu stays above 1 by less than 1 %. Its minimum is at 20 GHz, where both ports reflect almost all
-that they receive (|S11| and |S22| near 0.99, S21 near -32 dB) through the pads and C2, so the
-margin is that of a nearly lossless passive network, not of a gain path close to oscillation.
-K is near 4 everywhere.
+Run S met the schematic targets that were set before drawing (S11 at most -10 dB and S21 at
+least 12.5 dB at every corner). The extracted core was then retuned (Ls, Lg, C1 and C2), and
+the design as it now stands is judged on its extraction. S22 is worst at fast_cold, where the
+bcs capacitors move the tank up, and no row holds it. mu's minimum is at 20 GHz, where both ports
+reflect almost all that they receive through the pads and C2.
 
-The noise figure is well under the 2.7 dB of the plan's budget. M1's fT at 3 mA in the kit's
-models is near 41 GHz rather than the 23 GHz assumed, which lowers its channel-noise share. A
-check deck showed that the kit's rppd gives its thermal noise in .noise (a 10 kOhm rppd gave the
-expected 13 nV per root hertz), so RB and Rdq are counted.
+## Supply and the cascode bias
 
-## Time of one cal run
+vcas comes from two diode-connected NMOS devices in series, fed by a PMOS copy of half the DAC
+current. Their current density is below that of MB and MBC, so MBC keeps about 0.25 V. At low
+supply the stack asks for more than the supply, the PMOS feed leaves saturation, and vcas stays
+near vdd. The crossings run gives gm·RS at tt, 27 C for 1.08 and 1.32 V (doc/crossings.md).
 
-One cal run (search, hold, .op, .ac) takes 31 s of CPU at typical, run alone. Run A (36 runs)
-took 21 CPU minutes and 3 minutes on eight cores.
+In the hold, cal prints vds - vdsat of one DAC sink and one PMOS copy from the model, and for
+M1, M2, MB and MBC the drain-source voltage less 2·Id/gm, M1's overdrive from its measured
+current and gm at 10 MHz. The drawn devices are renumbered by extraction, so the model's vdsat
+cannot be probed there, and 2·Id/gm overstates the overdrive in moderate inversion. M2's and
+MBC's margins are taken against M1's overdrive although they run at half its current density,
+so their printed margins are lower than their real ones. MBC's printed margin is the smallest,
+16 mV at fast_cold in run E.
 
-## Bias mirror
+## Comparator
 
-In the first build, at typical with code 19 held, M1 carried 2.771 mA and MB 460 uA, a
-ratio of 6.02 against the drawn 6. The run that printed these two currents is not recorded;
-they stand until the mirror-ratio row on the drawn lna_core measures the ratio. MB's current is 5 % above five times the DAC current, because
-the PMOS core copy sits at a lower source-drain voltage than the DAC's diode. Both errors are
-systematic and enter the typical constant.
+In the loop the comparator now decides within one ramp step of zero. `signoff sim
+signoff/carrier_lna.toml comparator_loop` (the comparator on the DAC and the replica pair at a
+held code, clocked through a kit buffer as in the loop, 0.25 mV a decision) gives
+loop_offset_mv of -0.01 at typical, +0.12 at fast_cold and -0.12 at slow_cold at code 27, and
++0.15 at slow_hot at code 29. With a single 52 ohm resistor on inp instead, a scratch form of
+the same bench gave +2.0 to +3.5 mV (see the failures below).
+
+The offset sigma from comparator_ramp on the extracted comparator, 30 samples at each corner
+(run C, `signoff run signoff/comparator.toml`), is 1.17 mV at typical, 1.30 mV at slow_hot,
+1.05 mV at fast_cold and 1.07 mV at slow_cold, against the specification's 3 mV. The largest
+sample offsets are -2.5 and +2.25 mV. Before the 2 kohm resistors, with 52 ohm on inp and 1 ns
+clock edges in the bench, the same row gave 0.69 to 0.93 mV. Which of the two changes (the
+narrow rppd's mismatch, which gives the two inputs unequal time constants for the kick, or the
+faster clock edges) adds the difference was not run apart. The plan's gm budget assumed
+1.5 mV.
+
+
+## Drawn blocks on their own
+
+From `signoff run` of each block's configuration, extracted.
+
+| block | row | typical | slow_hot | fast_cold | slow_cold |
+|---|---|---|---|---|---|
+| lna_core | M1 to MB current ratio at the typical code (5.82 to 6.18) | 5.970 | 5.955 | 5.959 | 5.893 |
+| replica_pair | code at which the pair balances with equal branch currents (1 to 62) | 30.98 | 28.59 | 33.97 | 21.66 |
+
+The replica's balance code comes from ideal equal currents and the nominal 37.5 uA a code
+step, so it reads about two codes above the loop's, whose DAC copies deliver about 6 % more
+than nominal (a scratch DC check of the DAC at code 18, typical, gave 1.351 mA against
+1.275 mA).
+
+## Crossings
+
+From run X, in doc/crossings.md. Every crossing calibrates in eight cycles, and the codes span
+13 (ff, -40 C, 1.32 V, wcs passives, IREF 10 % high) to 55 (ss, 85 C, 1.08 V, bcs passives,
+IREF 10 % low), inside 1 to 62. The worst S21 is 12.50 dB (ff, 85 C, 1.08 V, bcs), the worst
+S11 -10.74 dB, the worst NF 1.58 dB, and every RF row of the specification holds. gm·RS at tt,
+27 C is -0.6 % at 1.08 V and -0.4 % at 1.32 V against the typical constant, 0.2 % apart, where
+the first build gave 3.3 % (R13). The hot crossings with bcs passives sit 6.4 to 6.6 % below
+the typical constant without mismatch, which leaves about 8 % for mismatch there (the worst
+sample in run E moved 2.5 % from its corner). The smallest printed headroom is at ff, 85 C,
+1.08 V: M1's margin is 0.05 V and MBC's 0.00 V against the overdrive estimate 2·Id/gm, which
+overstates the overdrive in moderate inversion. gm·RS there (-6.5 %) is close to that at ss,
+85 C (-6.4 %), where both margins are larger, so the loop shows no sign of either device leaving
+saturation.
+No crossing missed a row, so none is listed in signoff/pending.
+
+## Time of one run
+
+With the extracted core one cal run spends 83 s of CPU in the search transient at reltol 1e-4,
+against 31 s for the whole run on the first build's schematic, because Magic extracts every
+finger as its own device (about 600 MOS devices in all). The search's transient now runs at
+reltol 1e-3, which takes 41 s; the codes and gm·RS of the four corners and of eight samples
+each at typical and fast_cold came out identical to the last digit printed. Run E, still at
+1e-4, took 22 minutes on eight cores (144 CPU minutes).
 
 ## Failures and their fixes
+
+The first build's failures come first, then those of the RF model, the layout and the loop.
 
 - **The search logic restarted in every analysis after the search.** d_cosim starts its
   co-simulator again at each new analysis, and Icarus can't run twice in one process, so the
@@ -113,8 +161,8 @@ systematic and enter the typical constant.
 - **The rf post found no column v(p2).** The measurement code reads the two ports as p1 and p2,
   while the bench named port 2 after the pin, rfout. Port 2 is now the bench node p2.
 - **The rf post could not import scikit-rf.** The post runs under the python3 on PATH, which
-  had no scikit-rf. `.ci/run` now makes a venv in build/venv, installs requirements.txt there
-  and puts the venv first on PATH.
+  had no scikit-rf. make now builds a venv in build/venv from requirements.txt and puts it first
+  on PATH for the benches.
 - **The DAC's PMOS copies settled too slowly at slow_cold.** A first cut with units of
   L = 0.3 um took about 60 ns to settle to a quarter step, longer than the 50 ns that the
   comparator waits. The units are now L = 0.2 um.
@@ -144,3 +192,35 @@ systematic and enter the typical constant.
   at fast_cold. Ls went from 0.3 to 0.35 nH and the off-chip Lg from 5 to 4.7 nH, and the tank
   was recentred (C1 20 um, C2 22 um, Rdq l = 3 um), which gives S11 at most -10.8 dB and S21 at
   least 12.6 dB over the corners.
+- **The signal path was simulated on the kit's plain transistor model.** With rfmode=1 on M1
+  and M2 the first build gave S11 near -6.6 dB and S21 10.8 dB at slow_hot (design review
+  R12). M1 and M2 are now the kit's RF transistor in the schematic and in the layout. The
+  retune on the schematic raised the core current by about 20 % (RS l from 5.63 to 4.7 um),
+  moved Ld to 2.4 nH with Rdq at l = 9 um for more drain resistance, and set Lg 4.2 nH, Ls
+  0.5 nH, C1 14 um and C2 19 um. Run S has the figures.
+- **rfcmim detuned the tank.** Making Cdc, C1 and C2 rfcmim (R14) added their feed inductance
+  and substrate network. S11 went from -10.8 to -8.5 dB and S21 from 12.0 to 11.3 dB at
+  typical, with the tank's peak at 4.75 GHz. The retune above takes them in.
+- **MBC left saturation at high supply.** vcas sat at the supply, so at 1.32 V MBC had 51 mV
+  across it and gm·RS moved by +3.4 % against 1.08 V (R13). vcas now comes from a stack of two
+  NMOS diodes fed by a PMOS copy of the DAC current, which clips at low supply.
+- **The drawn core carried four to seven times the estimated wire load.** The extraction of
+  lna_core gives 58.6 fF on g, 55.7 fF on s, 99.1 fF on x and 69.3 fF on d, against the 8 to
+  15 fF estimates. On the extracted core at the schematic's tuning S11 rose to -7.7 dB at
+  fast_cold, with Zin near 27 + j13 ohm at 5 GHz, because the gate ring's 25 fF to the guard
+  ring and the gate to source wiring lower wT. Ls went to 0.7 nH (0.697 nH of coil), Lg to
+  3.9 nH, C1 to 14.5 um and C2 to 19.7 um, tuned on the extracted core.
+- **A single equalising resistor did not remove the kick offset in the loop.** A 52 ohm rppd in
+  series with inp matched the loop's 74 and 126 ohm at low frequency and gave no offset in
+  comparator_ramp with 1 ns clock edges. In the loop, where the kit buffer drives the clock
+  with edges near 50 ps and the DAC's drains put about 1.1 pF on va and vb, the search at
+  typical kept code 27 where V(va) - V(vb) was still +2.2 mV at code 28. A scratch deck that
+  ramped an offset in series with va, on the replica and DAC at a held code (the form that
+  benches/comparator_loop.sp now keeps), put the comparator's threshold at +2.9, +2.1, +3.5 and
+  +2.0 mV at typical, slow_hot, fast_cold and slow_cold on that netlist, which was never
+  committed. Both inputs now have a 2 kohm rppd (inp's 52 ohm longer), which swamps the
+  difference between the two sources while keeping the settling time near 6 ns, and
+  comparator_ramp now drives through 74 and 126 ohm with 1.1 pF and 50 ps clock edges.
+- **The locked offset row draws its samples at the typical corner alone.** A row with samples
+  and no corners list runs at typical. comparator.toml holds the same limit in a row of its own
+  at the other three corners.
