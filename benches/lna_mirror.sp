@@ -1,10 +1,10 @@
 carrier-lna core: M1 to MB bias mirror ratio
 .include ../circuits/lna_core.spice
 
-* 5 x 2.5 uA x (16 + 18), the DAC's core copy at the typical code
-.param icore_a=425u
-* stands in for the cascode bias of the level above
-.param vcas_v=1.0
+* 5 x 2.5 uA x (16 + 29), the DAC's core copy at the typical code
+.param icore_a=562.5u
+* stands in for the cascode bias of the level above, which gives 1.05 V at typical
+.param vcas_v=1.05
 .csparam icore_ref={icore_a}
 
 vdd vdd 0 {vdd}

@@ -111,12 +111,17 @@ faster clock edges) adds the difference was not run apart. The plan's gm budget 
 
 ## Drawn blocks on their own
 
-From `signoff run` of each block's configuration, extracted.
+Extracted, from `signoff sim signoff/lna_core.toml lna_mirror --corner typical,slow_hot,fast_cold,slow_cold`
+(562.5 uA into icore, the typical code 29, vcas at 1.05 V) and from
+`signoff run signoff/replica_pair.toml`.
 
 | block | row | typical | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|---|
-| lna_core | M1 to MB current ratio at the typical code (5.82 to 6.18) | 5.970 | 5.955 | 5.959 | 5.893 |
+| lna_core | M1 to MB current ratio at the typical code (5.82 to 6.18) | 5.918 | 5.909 | 5.908 | 5.853 |
 | replica_pair | code at which the pair balances with equal branch currents (1 to 62) | 30.98 | 28.59 | 33.97 | 21.66 |
+
+The mirror ratio reads about 1.5 % under 6 mainly because the bench returns M1's source through
+the 1 ohm of Ls, about 3.4 mV at 3.3 mA, while MB's source is on vss.
 
 The replica's balance code comes from ideal equal currents and the nominal 37.5 uA a code
 step, so it reads about two codes above the loop's, whose DAC copies deliver about 6 % more
