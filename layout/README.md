@@ -18,7 +18,8 @@ estimated here by hand and carried in the circuit where they count.
   over their row, and x joins the columns on a Metal4 bus between the plates. The rfnmos cells
   are drawn with `Met2Cont="No"`, and Metal2 pads sit only where a strip meets a strap of its
   own net, which cut the d to x coupling from 78 to 45 fF against the default cell.
-- The extraction gives 58.6 fF on g, 55.7 fF on s, 99.1 fF on x and 69.3 fF on d, far above
+- The extraction (`signoff extract signoff/lna_core.toml lna_core`, total wiring capacitance on
+  each net) gives 58.6 fF on g, 55.7 fF on s, 99.1 fF on x and 69.3 fF on d, far above
   the 8 to 15 fF that the schematic carried before the cell was drawn. About 25 fF of g's is
   the rfnmos gate ring against its guard ring. Lg, Ls and the tank were retuned on the
   extracted core.
@@ -41,8 +42,8 @@ estimated here by hand and carried in the circuit where they count.
 - The series metal between MR's sources, RS and vss, from the sheet resistances of the kit's
   typical ITF (Metal1 0.110 ohm/sq, Metal2 to Metal5 0.088 ohm/sq, 9 ohm a via), is about
   0.47 ohm from the sources to RS and 0.06 to 0.12 ohm from RS to vss, so 0.53 to 0.59 ohm in
-  series with RS (about 65 ohm). That moves gm RS by about -0.7 %. A trial extraction with wire
-  resistance (`parasitics = "rc"`, not used in sign-off) put 1.76 ohm on the MA side and
+  series with RS (about 65 ohm). That moves gm RS by about -0.7 %. These are hand estimates. A trial extraction with wire
+  resistance (`parasitics = "rc"`, in a scratch configuration that is not kept and not used in sign-off) put 1.76 ohm on the MA side and
   1.39 ohm on the MR side at 1.76 mA, a net -0.37 ohm on RS's side, so about +0.5 % of gm RS.
 - The worst distance from N+ to a tie is about 13 um.
 
@@ -51,7 +52,7 @@ estimated here by hand and carried in the circuit where they count.
 - Each input device is split in two halves, drawn in four rows A B B A on the vertical axis,
   with two rows flipped so that the dp and dn buses face each other.
 - The clock rises on both sides of the cell, so it couples alike into both input gate lines.
-- The extraction balances to within 1 %: dp and dn carry 17.85 and 17.84 fF, om and op 12.57
+- The extraction (`signoff extract signoff/comparator.toml comparator`) balances to within 1 %: dp and dn carry 17.85 and 17.84 fF, om and op 12.57
   and 12.40 fF. Magic extracts each finger as its own device, 144 MOS devices of which 34 are
   shorted dummies, so one ramp run takes about 14 s against 3.6 s on the schematic.
 - The input resistors carry no DC current, so their wiring resistance does not matter.
