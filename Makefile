@@ -13,7 +13,7 @@ GDS    := $(LAYOUT:%=$(BUILD)/gds/%.gds)
 
 CROSSINGS := ff_hot_low,ss_hot_low,ff_cold_high,ss_cold_low,tt_1v08,tt_1v32,ss_hot_low_iref_low,ss_hot_low_iref_high,ff_cold_high_iref_low,ff_cold_high_iref_high
 
-.PHONY: all cosim layout venv test pytest signoff typical crossings clean
+.PHONY: all cosim layout venv test pytest signoff typical crossings compression datasheet clean
 
 all: cosim layout
 
@@ -51,6 +51,7 @@ pytest: venv
 # every configuration whole; the pending list is printed first
 signoff: all venv
 	@echo "signoff/pending:"; cat signoff/pending
+	git describe --always --dirty > $(BUILD)/signoff.commit
 	@for config in $(CONFIGS); do \
 	  $(WITH_VENV) signoff run $$config || exit $$?; \
 	done
@@ -66,6 +67,20 @@ crossings: all venv
 	$(WITH_VENV) signoff sim benches/crossings.toml cal rf comparator_ramp --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings \
 	  || echo "crossings: signoff sim exited non-zero, see the verdict in doc/crossings.md"
 	$(WITH_VENV) python3 benches/crossings_table.py $(BUILD)/crossings > doc/crossings.md
+
+# outside CI: the model's whole power sweep at the four corners, recorded in doc/compression.md
+compression: all venv
+	git describe --always --dirty > $(BUILD)/compression.commit
+	$(WITH_VENV) signoff sim signoff/carrier_lna.toml model --corner typical,slow_hot,fast_cold,slow_cold --samples 0 --out $(BUILD)/compression
+	$(WITH_VENV) python3 benches/compression_table.py $(BUILD)/compression $(BUILD)/compression.commit > doc/compression.md
+
+# outside CI: plots, Touchstone files and the figures table of doc/datasheet.md, from the
+# sign-off runs in build/signoff (make signoff) and the drawn leaves
+datasheet: venv layout
+	$(WITH_VENV) python3 doc/datasheet.py --run $(BUILD)/signoff
+	@for cell in $(LAYOUT); do \
+	  $(PYTHON_EXE) layout/picture.py $(BUILD)/gds/$$cell.gds doc/plots/layout_$$cell.png || exit $$?; \
+	done
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,90 @@
+// Behavioural model of the calibrated carrier-lna at 5 GHz, between rfin and rfout.
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+module carrier_lna_model(rfin, rfout);
+    inout rfin, rfout;
+    electrical rfin, rfout;
+    electrical cn, g, gi, s, d, tn, ol;
+    branch (s) coil_s;
+    branch (d) coil_d;
+    electrical gnd;
+    ground gnd;
+
+    // INPUT: Cdc into the gate, Rg and Cgs of M1, Ls under the source
+    parameter real c_in   = 0    from [0:inf);  // shunt at rfin
+    parameter real c_dc   = 2p   from (0:inf);
+    parameter real r_dc   = 0.1  from (0:inf);
+    parameter real c_g    = 0    from [0:inf);  // shunt at the gate
+    parameter real r_b    = 25k  from (0:inf);  // gate bias feed, to the AC ground of the mirror
+    parameter real r_g    = 5    from (0:inf);
+    parameter real c_gs   = 150f from (0:inf);
+    parameter real c_gb   = 0    from [0:inf);  // gate to substrate: ring, routing, overlap
+    parameter real l_s    = 0.7n from (0:inf);
+    parameter real r_ls   = 1.8  from (0:inf);
+    parameter real c_s    = 0    from [0:inf);  // shunt at the source
+
+    // TRANSCONDUCTANCE AND CHANNEL NOISE
+    parameter real gm     = 30m  from (0:inf);
+    parameter real tau    = 0    from [0:inf);  // channel delay: gm lags vgs by atan(w tau)
+    parameter real gmb    = 0    from [0:inf);
+    parameter real c_gd   = 0    from [0:inf);
+    parameter real gamma  = 1    from [0:inf);
+    parameter real i_max  = 1m   from (0:inf);  // signal current at which the drain reaches its swing limit
+
+    // DRAIN TANK AND TAP
+    parameter real c_d    = 0    from [0:inf);  // shunt at the drain
+    parameter real g_d    = 0    from [0:inf);
+    parameter real l_d    = 2.4n from (0:inf);
+    parameter real r_ld   = 6    from (0:inf);
+    parameter real r_dq   = 2.4k from (0:inf);
+    parameter real c_1    = 300f from (0:inf);
+    parameter real r_c1   = 0.1  from (0:inf);
+    parameter real c_2    = 500f from (0:inf);  // tap to ground, with its own loss r_c2
+    parameter real r_c2   = 0.1  from (0:inf);
+    parameter real c_out  = 0    from [0:inf);  // shunt at rfout
+    parameter real r_out  = 2k   from (0:inf);
+
+    real four_kt, v_gs;
+
+    analog begin
+        four_kt = 4 * `P_K * $temperature;
+
+        // input network
+        I(rfin) <+ c_in * ddt(V(rfin));
+        I(rfin, cn) <+ V(rfin, cn) / r_dc;
+        I(cn, g) <+ c_dc * ddt(V(cn, g));
+        I(g) <+ c_g * ddt(V(g)) + V(g) / r_b;
+        I(g) <+ white_noise(four_kt / r_b, "rb");
+        I(g, gi) <+ V(g, gi) / r_g;
+        I(g, gi) <+ white_noise(four_kt / r_g, "rg");
+        I(gi, s) <+ c_gs * ddt(V(gi, s));
+        I(gi) <+ c_gb * ddt(V(gi));
+        I(s) <+ c_s * ddt(V(s));
+        V(coil_s) <+ l_s * ddt(I(coil_s)) + r_ls * I(coil_s);
+        V(coil_s) <+ white_noise(four_kt * r_ls, "rls");
+
+        // drain current: gm * vgs, limited softly at i_max where the drain swing runs out
+        I(gi, d) <+ c_gd * ddt(V(gi, d));
+        v_gs = V(gi, s);
+        I(d, s) <+ i_max * tanh(gm * (v_gs - tau * ddt(v_gs)) / i_max) - gmb * V(s);
+        I(d, s) <+ white_noise(four_kt * gamma * gm, "channel");
+
+        // drain tank, to the AC ground of the supply
+        I(d) <+ c_d * ddt(V(d)) + g_d * V(d);
+        I(d) <+ white_noise(four_kt * g_d, "gd");
+        V(coil_d) <+ l_d * ddt(I(coil_d)) + r_ld * I(coil_d);
+        V(coil_d) <+ white_noise(four_kt * r_ld, "rld");
+        I(d) <+ V(d) / r_dq;
+        I(d) <+ white_noise(four_kt / r_dq, "rdq");
+
+        // tapped-capacitor output
+        I(d, tn) <+ V(d, tn) / r_c1;
+        I(tn, rfout) <+ c_1 * ddt(V(tn, rfout));
+        I(rfout, ol) <+ c_2 * ddt(V(rfout, ol));
+        I(ol) <+ V(ol) / r_c2;
+        I(rfout) <+ c_out * ddt(V(rfout)) + V(rfout) / r_out;
+        I(rfout) <+ white_noise(four_kt / r_out, "rout");
+    end
+endmodule
