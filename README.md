@@ -26,10 +26,11 @@ with an rppd resistor RS in the wide side) sits at its constant-gm point. The co
 
 ## Results
 
-All figures are after calibration, from `signoff run signoff/carrier_lna.toml` at commit
-dee930f (run E of the design notes), with lna_core, replica_pair and the comparator simulated
-from the extraction of their layout and current_dac as a schematic. Each corner is run without
-mismatch, and the calibration again with eight mismatch samples a corner.
+All figures are after calibration, from `signoff run signoff/carrier_lna.toml` in the CI run of
+commit e696444 on a clean clone (carrier_lna SIGNOFF PASS), with lna_core, replica_pair and the
+comparator simulated from the extraction of their layout and current_dac as a schematic. Each
+corner is run without mismatch, and the calibration again with eight mismatch samples a corner.
+The transistor rows are the same to the last digit as run E of the design notes (dee930f).
 
 | figure | limit | typical | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|---|
@@ -44,12 +45,18 @@ mismatch, and the calibration again with eight mismatch samples a corner.
 | gm·RS against typical, 8 mismatch samples | within 15 % | -3.1 to +3.1 % | -5.1 to +1.1 % | -2.9 to +3.2 % | -3.0 to +4.6 % |
 | supply power (mW) | at most 10 at typical | 5.00 | 4.23 | 5.75 | 3.61 |
 | 5 GHz tone gain, transient (dB) | at least 11 at typical | 14.06 | | | |
+| input P1dB at 5 GHz, model (dBm) | at least -22 | -16.9 | -17.5 | -15.7 | -17.3 |
+| model S21 minus transistors' at 5 GHz (dB) | within 1 | -0.38 | -0.38 | -0.44 | -0.57 |
+
+The search logic passes its Icarus bench with no failure, and the kit's OpenROAD flow routes it
+with no violation, 3.45 ns of setup slack and 0.13 ns of hold slack, the worse of the slow and
+fast corners with a 5 % derate. doc/datasheet.md holds every row with its curves and the layout.
 
 The comparator's offset sigma, its drawn-block rows and the crossings of process, supply,
-temperature, passives and IREF are in doc/design_notes.md and doc/crossings.md. Input P1dB and
-the model's agreement with the transistors come from the behavioural model, which is not built
-yet. The rows and parts still open are listed in signoff/pending, and doc/design_review.rst
-holds the review of the plan and of the first build.
+temperature, passives and IREF are in doc/design_notes.md and doc/crossings.md. Input P1dB comes
+from the behavioural model alone, which leaves out the input transistor's own compression. Only
+the two kit-rule items remain in signoff/pending, and doc/design_review.rst holds the review of
+the plan and of the first build.
 
 ## Blocks
 
@@ -63,8 +70,11 @@ holds the review of the plan and of the first build.
 | circuits/carrier_lna.spice | the level above: Cdc, Ls, Ld, Rdq, C1, C2, the cascode bias stack, decoupling |
 | circuits/coils.spice | lumped coil model: series L and R for Q at 5 GHz, shunt C for self-resonance |
 | rtl/sar_search.sv | reset synchroniser and successive-approximation search |
+| model/carrier_lna_model.va | Verilog-A model of the calibrated amplifier: input match, gm into the tank and tap, noise, compression at the drain's swing limit |
+| flow/ | the search logic through OpenROAD-flow-scripts on ihp-sg13g2, timed at the slow and fast corners with a 5 % derate |
 | layout/ | the klayout.db script that draws lna_core, replica_pair and the comparator, its notes, and the LU.b measure |
-| benches/ | cal, rf and tone decks, the rf bench's post, comparator_ramp (the comparator alone), comparator_loop (the comparator on the replica pair), lna_mirror, replica_balance, and the crossings configuration with its table script |
+| benches/ | cal, rf and tone decks, the rf bench's post (figures and a Touchstone file), comparator_ramp (the comparator alone), comparator_loop (the comparator on the replica pair), lna_mirror, replica_balance, the model bench (model.py), the logic's testbench (sar_bench.sv), and the crossings configuration with its table script |
+| doc/ | the datasheet and its generator, the design notes, the review, the crossings table |
 | measure/ | S-parameters, Rollett K, mu and noise figure from the simulator's output |
 
 ## Drawn blocks
@@ -110,13 +120,23 @@ doc/crossings.md:
 
     make crossings
 
+The model's whole power sweep at the four corners, recorded in doc/compression.md:
+
+    make compression
+
+The datasheet's table, plots and Touchstone files, from the runs that `make signoff` (the second
+half of `make test`) leaves in build/signoff:
+
+    make datasheet
+
 `.ci/run` installs what the tests need on a fresh machine and then runs `make test`.
 
 ## Tools
 
-The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, the IHP SG13G2 kit under
-PDK_ROOT, Python 3 with the packages in requirements.txt (NumPy, SciPy, scikit-rf, pytest), a
-Python with KLayout's klayout module named by PYTHON_EXE (for the layout), and
+The project needs ngspice with XSPICE and d_cosim, Icarus Verilog, OpenVAF, OpenROAD with
+Yosys and OpenROAD-flow-scripts in FLOW_HOME, the IHP SG13G2 kit under PDK_ROOT, Python 3 with
+the packages in requirements.txt (NumPy, SciPy, scikit-rf, matplotlib, pytest), a Python with
+KLayout's klayout module named by PYTHON_EXE (for the layout and its pictures), and
 `signoff`, the sign-off command installed on the machine. `signoff` judges every row of the
 specification. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF
 OPEN means that everything that failed is on the list of open items in signoff/pending. Every

@@ -144,6 +144,41 @@ overstates the overdrive in moderate inversion. gm·RS there (-6.5 %) is close t
 saturation.
 No crossing missed a row, so none is listed in signoff/pending.
 
+## Behavioural model
+
+The model bench was brought up with `signoff sim signoff/carrier_lna.toml model --corner
+typical,slow_hot,fast_cold,slow_cold` on the sources of e696444 (extracted core). At the codes
+29, 30, 27 and 26 the transistors give S21 at 5 GHz of 14.09, 13.73, 13.81 and 14.15 dB and the
+model 13.71, 13.35, 13.37 and 13.58 dB, so the model reads 0.38 to 0.57 dB low. Its input P1dB is
+-16.9, -17.5, -15.7 and -17.3 dBm against the -22 dBm limit.
+
+- The core's parameters at typical are gm 26.3 mS, Cgs 137 fF, 74 fF from the gate to the
+  substrate, Rg 7.6 ohm, a channel delay of 8.2 ps (gm lags by 14.5 degrees at 5 GHz), gmb
+  5.4 mS and 264 fF from the source to the substrate (M1's source junction and the drawn source
+  route). gamma comes out between 0.65 and 0.74.
+- The swing limit is taken where the core's current has fallen by 10 % as its drain is pulled
+  down: 0.31 V at typical, 0.87 V below the drain's bias. The drain sees 315 ohm at 5 GHz, so
+  the signal current is limited near 2.8 mA, under the 3.5 mA bias.
+- The model leaves out the input transistor's own gm compression, which sets in at a few tens
+  of mV of vgs. No transistor power sweep has been run to compare, so the P1dB figures are the
+  model's alone.
+- Negative shunt parts of the fit are clipped to zero: the gate's top-plate shunt (a few fF) and
+  the drain's conductance, where the cascode's output reads -55 uS at 5 GHz.
+- With the tap capacitor fault applied to a copy of the sources (`signoff sim
+  signoff/carrier_lna.toml rf model --corner slow_hot` there), C1 falls from 351 to 242 fF, the
+  transistors' lowest S21 in band from 13.09 to 10.09 dB, the model's S21 at 5 GHz from 13.35 to
+  11.28 dB and its P1dB from -17.5 to -18.0 dBm; s21_band catches it.
+
+## Search logic
+
+The bench and the flow were run with `signoff sim` on copies of the configuration before the
+bench entries were added (benches in Icarus 13 and OpenROAD-flow-scripts on ihp-sg13g2).
+sar_bench gives 0 failures on the design and 2025 with the bit order reversed. The flow gives
+3.45 ns of setup slack (slow corner, the outputs against their 95 ns output delay), 0.13 ns of
+hold slack (fast corner, register to register) and no routing violation, in about a minute. The
+logic is 52 cells after synthesis and 70 after the flow's repairs; the platform's power grid sets
+the core at 57 um, as the grid needs about 54 um.
+
 ## Time of one run
 
 With the extracted core one cal run spends 83 s of CPU in the search transient at reltol 1e-4,
@@ -229,3 +264,23 @@ The first build's failures come first, then those of the RF model, the layout an
 - **The locked offset row draws its samples at the typical corner alone.** A row with samples
   and no corners list runs at typical. comparator.toml holds the same limit in a row of its own
   at the other three corners.
+
+- **The model's coils gave a wrong answer in AC as state nodes.** Written as a current node
+  (the coil's current as a voltage, with its own equation), the model read S21 0.6 dB lower and
+  19 degrees apart from a nodal solution of the same element values in numpy, while the branch
+  form V(branch) <+ L·ddt(I(branch)) agreed with it to 0.01 dB. The branch form with the coil's
+  loss as a separate current branch stopped every transient after the first at 0.1 ns with
+  'timestep too small' on the loss node. Each coil is now one named branch carrying L and its
+  series R as voltage contributions, which agrees in AC and runs the tone sweep.
+- **All of the gate's capacitance was first put from gate to source.** The core's y11 gives 213 fF
+  at the gate, but driving the source shows only 137 fF between gate and source; the rest goes to
+  the substrate (the gate ring and routing). With all of it as Cgs and the source's substrate
+  load taken from the same three-port, the model read 1.4 dB low. Cgs now comes from the
+  source-driven column and the remainder is a gate-to-substrate capacitor.
+- **The model's noise ran at 27 C at every corner.** Its deck had no .temp, so the cold corners
+  read 0.3 dB more noise figure than the transistors. The deck now takes the corner's
+  temperature.
+- **Icarus reads any concatenation as unknown in $isunknown.** Icarus 12 and 13 return 1 for
+  $isunknown({a, b}) even with every bit known, so the logic bench tests each output on its own.
+- **The flow's first floorplan was too small for the power grid.** A 37 um core stopped the flow
+  with PDN-0185; the platform's grid needs about 54 um, so the core is 57 um square.
