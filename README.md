@@ -54,7 +54,8 @@ fast corners with a 5 % derate. doc/datasheet.md holds every row with its curves
 
 The comparator's offset sigma, its drawn-block rows and the crossings of process, supply,
 temperature, passives and IREF are in doc/design_notes.md and doc/crossings.md. Input P1dB comes
-from the behavioural model alone, which leaves out the input transistor's own compression. Only
+from the behavioural model; a transient tone sweep on the transistors at typical loses 1 dB near
+-14 dBm, about 3 dB above the model's figure (design notes, Behavioural model). Only
 the two kit-rule items remain in signoff/pending, and doc/design_review.rst holds the review of
 the plan and of the first build.
 

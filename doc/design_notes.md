@@ -159,9 +159,14 @@ model 13.71, 13.35, 13.37 and 13.58 dB, so the model reads 0.38 to 0.57 dB low. 
 - The swing limit is taken where the core's current has fallen by 10 % as its drain is pulled
   down: 0.31 V at typical, 0.87 V below the drain's bias. The drain sees 315 ohm at 5 GHz, so
   the signal current is limited near 2.8 mA, under the 3.5 mA bias.
-- The model leaves out the input transistor's own gm compression, which sets in at a few tens
-  of mV of vgs. No transistor power sweep has been run to compare, so the P1dB figures are the
-  model's alone.
+- The model leaves out the input transistor's own gm compression. To see what that costs, the
+  tone bench was run on the transistors at typical at four powers (`signoff sim
+  signoff/carrier_lna.toml tone --corner typical --samples 0 --at
+  emf_tone=0.0356,0.0632,0.0893,0.1262` at e696444, extracted core): the gain, from the peak to
+  peak output over the last 2 ns of the 10 ns burst, is 14.04, 13.95, 13.76 and 13.03 dB at
+  -25, -20, -17 and -14 dBm, against 14.06 dB at -30 dBm. The transistors lose 1 dB near
+  -14 dBm, where the model puts P1dB at -16.9 dBm, so the drain-swing law reads about 3 dB
+  pessimistic at typical. Only typical was run.
 - Negative shunt parts of the fit are clipped to zero: the gate's top-plate shunt (a few fF) and
   the drain's conductance, where the cascode's output reads -55 uS at 5 GHz.
 - With the tap capacitor fault applied to a copy of the sources (`signoff sim
