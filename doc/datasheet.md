@@ -132,7 +132,10 @@ its drain current against drain voltage, and each passive of the top level as a 
 5 GHz. The model's parameters come from these simulations, and a change in the netlist (the tap
 capacitor fault, for example) moves them. The bench then prints the model's S21 at 5 GHz against
 the transistors', and its input P1dB from a sweep of a 5 GHz tone from -40 to 0 dBm. The model
-holds at 5 GHz only: its elements are fitted at that frequency.
+holds at 5 GHz only: its elements are fitted at that frequency. It leaves out the input
+transistor's own compression and takes the drain's swing as the limit; on the transistors at
+typical a transient tone sweep loses 1 dB near -14 dBm input, so the model's P1dB is about 3 dB
+conservative there (design notes, Behavioural model).
 
 ## Search logic
 
