@@ -97,6 +97,20 @@ def head(environment):
     return f".include {header}\n.include {netlist}\n"
 
 
+# S21 AND NOISE AT 5 GHZ, THE SAME FOR THE TRANSISTORS AND THE MODEL
+
+SMALL_SIGNAL = """alter vs1 acmag=1
+alter vs2 acmag=0
+ac lin 1 5g 5g
+let s21_re = 2*real(v(p2))
+let s21_im = 2*imag(v(p2))
+print s21_re s21_im
+noise v(p2) vs1 lin 1 5g 5g
+let inoise_5g = inoise_spectrum
+print inoise_5g"""
+SMALL_SIGNAL_NAMES = ["s21_re", "s21_im", "inoise_5g"]
+
+
 # TRANSISTORS: SEARCH, HOLD, S21 AND NOISE AT 5 GHZ
 
 AMPLIFIER_CONTROL = """
@@ -132,15 +146,7 @@ let bias_vcas = v(xdut.vcas)
 let bias_icore = v(xdut.icore)
 print code_held bias_g bias_d bias_vcas bias_icore
 
-alter vs1 acmag=1
-alter vs2 acmag=0
-ac lin 1 5g 5g
-let s21_re = 2*real(v(p2))
-let s21_im = 2*imag(v(p2))
-print s21_re s21_im
-noise v(p2) vs1 lin 1 5g 5g
-let inoise_amplifier = inoise_spectrum
-print inoise_amplifier
+""" + SMALL_SIGNAL + """
 .endc
 .end
 """
@@ -151,7 +157,7 @@ def amplifier(environment, folder):
     frame = frame.replace("$ROOT", str(ROOT))
     deck = "carrier-lna model bench: the transistors at their searched code\n" + head(environment) + frame + AMPLIFIER_CONTROL
     text = run_ngspice(deck, "amplifier", folder)
-    names = ["code", "code_held", "bias_g", "bias_d", "bias_vcas", "bias_icore", "s21_re", "s21_im", "inoise_amplifier"]
+    names = ["code", "code_held", "bias_g", "bias_d", "bias_vcas", "bias_icore"] + SMALL_SIGNAL_NAMES
     return printed(text, names, "amplifier.sp")
 
 
@@ -351,16 +357,8 @@ def model_deck(p, osdi, control):
 
 
 def run_model(p, osdi, folder):
-    small = """alter vs1 acmag=1
-ac lin 1 5g 5g
-let s21_re = 2*real(v(p2))
-let s21_im = 2*imag(v(p2))
-print s21_re s21_im
-noise v(p2) vs1 lin 1 5g 5g
-let inoise_model = inoise_spectrum
-print inoise_model"""
-    text = run_ngspice(model_deck(p, osdi, small), "model_ac", folder)
-    values = printed(text, ["s21_re", "s21_im", "inoise_model"], "model_ac.sp")
+    text = run_ngspice(model_deck(p, osdi, SMALL_SIGNAL), "model_ac", folder)
+    values = printed(text, SMALL_SIGNAL_NAMES, "model_ac.sp")
 
     # 5 GHz tone, 8 ns, 1 ps steps, one ngspice run a power; the last 2 ns (ten periods) give the fundamental
     for index, power in enumerate(SWEEP_DBM):
@@ -435,8 +433,8 @@ def main():
         "s21_transistors_db": s21_transistors,
         "s21_model_db": s21_model,
         "s21_error_db": s21_model - s21_transistors,
-        "nf_transistors_db": db10(noise_factor(transistors["inoise_amplifier"])),
-        "nf_model_db": db10(noise_factor(small["inoise_model"])),
+        "nf_transistors_db": db10(noise_factor(transistors["inoise_5g"])),
+        "nf_model_db": db10(noise_factor(small["inoise_5g"])),
         "p1db_in_dbm": p1db,
         "gm_ms": p["gm"] * 1e3,
         "cgs_ff": p["c_gs"] * 1e15,
