@@ -41,13 +41,13 @@ INN_RESISTOR_L = 7.7
 
 
 def via1(cell, x, y):
-    kit.box(cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    kit.via_array(cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     kit.box(cell, "Metal1", x - 0.155, y - 0.155, x + 0.155, y + 0.155)
     kit.box(cell, "Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
 def via2(cell, x, y):
-    kit.box(cell, "Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    kit.via_array(cell, "Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     kit.box(cell, "Metal2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
     kit.box(cell, "Metal3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 

@@ -12,12 +12,15 @@ BLOCKS = ["lna_core", "replica_pair", "comparator"]
 
 def main():
     parser = argparse.ArgumentParser(description="draws the core's leaf cells into GDS")
-    parser.add_argument("cells", nargs="*", default=BLOCKS, choices=BLOCKS)
+    parser.add_argument("cells", nargs="*", help=f"any of {', '.join(BLOCKS)} (default: all)")
     parser.add_argument("--out", default="build/gds")
     arguments = parser.parse_args()
+    unknown = sorted(set(arguments.cells) - set(BLOCKS))
+    if unknown:
+        parser.error(f"no cell named {', '.join(unknown)}")
     os.makedirs(arguments.out, exist_ok=True)
 
-    for name in arguments.cells:
+    for name in arguments.cells or BLOCKS:
         layout = kit.db.Layout()
         layout.dbu = 0.001
         top = importlib.import_module(name).draw(layout)

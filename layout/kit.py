@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -8,14 +9,7 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 # LAYERS
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
-    "Metal2": (10, 0), "pSD": (14, 0), "Via1": (19, 0), "SalBlock": (28, 0), "Via2": (29, 0),
-    "Metal3": (30, 0), "NWell": (31, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-    "Metal5": (67, 0), "EXTBlock": (111, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "PolyRes": (128, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
-}
-LABEL_DATATYPE = 25
+from layers import CUTS, LABEL_DATATYPE, LAYERS, METALS  # noqa: E402,F401
 
 
 def layer(layout, name):
@@ -53,3 +47,54 @@ def label(cell, name, text, x, y):
     number, _ = LAYERS[name]
     cell.shapes(layout.layer(number, LABEL_DATATYPE)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
+
+
+# VIAS
+GRID = 0.005
+CUT_SIZE = {"Cont": 0.16, "Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42}
+CUT_SPACE = {"Cont": 0.18, "Via1": 0.22, "Via2": 0.22, "Via3": 0.22, "Via4": 0.22, "TopVia1": 0.42}
+# arrays of more than three by three cuts need the wider space (V1.b1, Vn.b1)
+ARRAY_SPACE = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29}
+CUT_MARGIN = 0.05  # metal around Via1 to Via4 on every side, so endcaps hold too
+
+
+def via_array(cell, cut, x1, y1, x2, y2, space=None, margin=0.0):
+    """As many cuts as fit in the box less margin, centred on the grid; returns the count."""
+    size = CUT_SIZE[cut]
+    x1, y1, x2, y2 = x1 + margin, y1 + margin, x2 - margin, y2 - margin
+
+    def fit(length, gap):
+        return int(math.floor((length + gap) / (size + gap) + 1e-6))
+
+    if space is None:
+        space = CUT_SPACE[cut]
+        if fit(x2 - x1, space) > 3 and fit(y2 - y1, space) > 3:
+            space = ARRAY_SPACE.get(cut, space)
+    columns, rows = fit(x2 - x1, space), fit(y2 - y1, space)
+    if columns < 1 or rows < 1:
+        raise RuntimeError(f"no room for {cut} in {x2 - x1:.3f} x {y2 - y1:.3f} um")
+
+    # snapping inward keeps the enclosure; the space grows by at most one grid step
+    pitch = math.ceil((size + space) / GRID - 1e-6) * GRID
+    x0 = math.ceil((x1 + x2 - columns * size - (columns - 1) * space) / 2 / GRID - 1e-6) * GRID
+    y0 = math.ceil((y1 + y2 - rows * size - (rows - 1) * space) / 2 / GRID - 1e-6) * GRID
+    if x0 + (columns - 1) * pitch + size > x2 + 1e-6:
+        columns -= 1
+    if y0 + (rows - 1) * pitch + size > y2 + 1e-6:
+        rows -= 1
+    if columns < 1 or rows < 1:
+        raise RuntimeError(f"no room for {cut} on the grid in {x2 - x1:.3f} x {y2 - y1:.3f} um")
+    for i in range(columns):
+        for j in range(rows):
+            x, y = round(x0 + i * pitch, 3), round(y0 + j * pitch, 3)
+            box(cell, cut, x, y, round(x + size, 3), round(y + size, 3))
+    return columns * rows
+
+
+def stack(cell, bottom, top, x1, y1, x2, y2, space=None):
+    """Metal on every layer from bottom to top over the box, with cuts between them."""
+    first, last = METALS.index(bottom), METALS.index(top)
+    for index in range(first, last + 1):
+        box(cell, METALS[index], x1, y1, x2, y2)
+    for index in range(first, last):
+        via_array(cell, CUTS[index], x1, y1, x2, y2, space, CUT_MARGIN)

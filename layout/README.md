@@ -8,8 +8,8 @@ estimated here by hand and carried in the circuit where they count.
 
 | cell | size (um) | drawn as |
 |---|---|---|
-| lna_core | 95.6 x 31.2 | twelve columns of rfnmos, each M2 cell above its M1 cell with shared guard rings; MB as two plain nmos cells turned 90 degrees onto M1's row, between dummies; MBC above MB; RB along the bottom, CB at the right |
-| replica_pair | 29.0 x 54.8 | an 8 x 7 grid of four-finger units, MA's six in the middle, MR's twenty-four around them, a ring of dummies; RS below between two dummy rppd |
+| lna_core | 100.4 x 31.2 | one row of sixteen rfnmos cells (a dummy, MB, twelve M1, MB, a dummy) with shared guard rings, each M2 cell above its M1 cell; each MBC half above its MB cell; each MB's source resistor RSB below it; RB along the bottom, CB at the right |
+| replica_pair | 29.2 x 54.8 | an 8 x 7 grid of four-finger units, MA's six in three pairs mirrored through the centre, MR's twenty-four around them, a ring of dummies; RS below between two dummy rppd |
 | comparator | 123.4 x 51.0 | input pair as A B B A rows with a dummy row above and below; NMOS and PMOS latch pairs and precharge mirrored about the centre line; the two 3 pF capacitors mirrored at the sides; the two 2 kohm input resistors mirrored below them; buffers, SR latch and output inverter above the latch |
 
 ## lna_core
@@ -18,33 +18,71 @@ estimated here by hand and carried in the circuit where they count.
   over their row, and x joins the columns on a Metal4 bus between the plates. The rfnmos cells
   are drawn with `Met2Cont="No"`, and Metal2 pads sit only where a strip meets a strap of its
   own net, which cut the d to x coupling from 78 to 45 fF against the default cell.
-- The extraction (`signoff extract signoff/lna_core.toml lna_core`, total wiring capacitance on
-  each net) gives 58.6 fF on g, 55.7 fF on s, 99.1 fF on x and 69.3 fF on d, far above
-  the 8 to 15 fF that the schematic carried before the cell was drawn. About 25 fF of g's is
-  the rfnmos gate ring against its guard ring. Lg, Ls and the tank were retuned on the
-  extracted core.
+- MB's two cells are M1's own cell at the two ends of M1's row, inside the shared guard ring,
+  each with a dummy cell beyond it whose strips and gate are tied to the ring. All cells face
+  the same way. `$PYTHON_EXE layout/centroids.py build/gds/lna_core.gds lna_core` reads the
+  cells' centres from the GDS and sorts them by the net on their gate ring:
+
+  | gate net | cells | centroid (um) | mean r^2 about it (um^2) |
+  |---|---|---|---|
+  | g (M1) | 12 | (23.590, 7.440) | 181.25 |
+  | icore (MB) | 2 | (23.590, 7.440) | 642.62 |
+  | vcas (M2) | 12 | (23.590, 12.980) | 181.25 |
+  | vss (dummies) | 2 | (23.590, 7.440) | 855.56 |
+
+- Magic extracts every finger of an RF cell as a one-finger device. `make merged` runs
+  `signoff extract layout/magic.toml lna_core --to build/magic` and then `layout/merge_rf.py`,
+  which restores each drawn cell as one instance of its drawn w and ng (rfmode=1,
+  pre_layout=0) into build/merged/lna_core.spice, the netlist that both sign-off
+  configurations simulate. With the new `extracted` key, `signoff extract signoff/lna_core.toml`
+  copies that netlist, so Magic's own comes from layout/magic.toml.
+- The merged netlist keeps all 286.5 fF of Magic's wiring capacitance: 59.0 fF on g, 55.8 fF
+  on s, 99.0 fF on x, 69.5 fF on d, 91.8 fF on vcas and 32.3 fF on icore. About 25 fF of g's
+  is the rfnmos gate ring against its guard ring.
 - M1's source route, from the devices to the s label at the plate centre, is about 2.8 pH and
   0.45 ohm. The inductance is the partial self-inductance of a bar,
   L = 0.2 l [ln(2l/(w+t)) + 0.5 + 0.2235 (w+t)/l] nH with l, w and t in mm, with the mutuals of
   the twelve parallel via stacks added and the plate taken at a third of its bar value because
-  it is fed along its length. The resistance is mostly vias at 9 ohm a cut. The 2.8 pH is
-  counted in Ls: the coil in circuits/carrier_lna.spice is 0.697 nH for an Ls of 0.7 nH. A feed
-  at a plate end instead of its centre would add about 8 pH.
-- MB's source route to its tie strip is about 3.75 ohm, so MB drops 1.6 mV where M1 drops
-  1.15 mV, which raises the real mirror ratio by about 0.5 %. The extraction does not see it.
+  it is fed along its length. The resistance is mostly vias at 9 ohm a cut. The 0.45 ohm is
+  carried as the coil's rfeed in circuits/carrier_lna.spice; the 2.8 pH (0.4 % of Ls) is left
+  out. A feed at a plate end instead of its centre would add about 8 pH.
+- The coil model's series resistance also stands at DC: 1.94 ohm for Ls's 0.74 nH at Q 12.
+  Each MB cell carries one M1 cell's current, so RSB is 12 times that (23.2 ohm, rppd
+  w = 10 um, l = 0.625 um). Per cell the routes match within about 0.5 ohm by hand
+  estimate: both start from the same Metal2 pads on the source strips (about 3 ohm a cell),
+  then M1 runs through Via3, Via4 and TopVia1 to the plate (about 2.4 ohm a cell, 0.2 ohm
+  of the 0.45 ohm above), and MB through its Metal3 strap (0.5 ohm) and eight Via1 and eight
+  Via2 on RSB's head (2.25 ohm). The extraction sees none of these resistances.
+- The inner nets xb1, xb2, sb1 and sb2 are labelled, so that the benches can probe MB and
+  MBC by name on the extracted netlist.
 
 ## replica_pair
 
-- The grid holds MA's six units as a 2 x 3 block at the centre, so MA and MR share one
-  centroid. Every unit faces the same way, and the dummies have every terminal on vss.
-- Each row boundary carries Metal2 tracks for va, vb, vss and rs, and straps in Metal3 to
-  Metal5 join them, with the va and vb taps over the two middle columns.
-- The series metal between MR's sources, RS and vss, from the sheet resistances of the kit's
-  typical ITF (Metal1 0.110 ohm/sq, Metal2 to Metal5 0.088 ohm/sq, 9 ohm a via), is about
-  0.47 ohm from the sources to RS and 0.06 to 0.12 ohm from RS to vss, so 0.53 to 0.59 ohm in
-  series with RS (about 65 ohm). That moves gm RS by about -0.7 %. These are hand estimates. A trial extraction with wire
-  resistance (`parasitics = "rc"`, in a scratch configuration that is not kept and not used in sign-off) put 1.76 ohm on the MA side and
-  1.39 ohm on the MR side at 1.76 mA, a net -0.37 ohm on RS's side, so about +0.5 % of gm RS.
+- MA's six units sit in three pairs mirrored through the array centre, one unit in each
+  inner column, so MA and MR share one centroid and the same spread about it. Every unit
+  faces the same way, and the dummies have every terminal on vss.
+  `$PYTHON_EXE layout/centroids.py build/gds/replica_pair.gds replica_pair` sorts the units by
+  their drain net:
+
+  | drain net | units | centroid (um) | mean r^2 about it (um^2) |
+  |---|---|---|---|
+  | va (MA) | 6 | (12.370, 19.300) | 104.29 |
+  | vb (MR) | 24 | (12.370, 19.300) | 104.29 |
+
+- Every column carries the same four straps (vss, va, vb and rs, Metal3 to Metal5, 0.5 um at a
+  0.8 um pitch) from the bottom ring to the top ring, and every row boundary carries all four
+  Metal2 tracks. MA and MR units have the same Metal1 plates, so only the Via1 onto a track
+  sets a unit's net. The va and vb labels sit on the straps of the two middle columns.
+- No metal crosses RS's body: the rs straps end on the pad above RS, and RS's lower head
+  reaches vss through a pad below it and two side bars beside the array, which also take
+  every vss track and the ring.
+- The four straps a column raise the wiring capacitance from 406 to 925 fF, about 414 fF on va
+  and 467 fF on vb. Against the pair's 15 mS that is a time constant near 30 ps, far inside
+  the 50 ns that the loop gives the pair to settle.
+- The series metal between MR's sources, RS and vss has not been estimated again by hand for
+  this floorplan. A scratch extraction with wire resistance (`parasitics = "rc"`, in a
+  configuration that is not kept and not used in sign-off) moved the typical balance code by
+  +0.29, against +0.44 for the previous floorplan.
 - The worst distance from N+ to a tie is about 13 um.
 
 ## comparator
