@@ -10,12 +10,13 @@ WITH_VENV := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 RTL    := rtl/sar_cosim.sv rtl/sar_search.sv
 LAYOUT := lna_core replica_pair comparator
 GDS    := $(LAYOUT:%=$(BUILD)/gds/%.gds)
+MERGED := $(BUILD)/merged/lna_core.spice
 
 CROSSINGS := ff_hot_low,ss_hot_low,ff_cold_high,ss_cold_low,tt_1v08,tt_1v32,ss_hot_low_iref_low,ss_hot_low_iref_high,ff_cold_high_iref_low,ff_cold_high_iref_high
 
-.PHONY: all cosim layout venv test pytest signoff typical crossings compression datasheet clean
+.PHONY: all cosim layout merged venv test pytest signoff typical crossings comparator_loop compression datasheet clean
 
-all: cosim layout
+all: cosim layout merged
 
 # COSIMULATION
 cosim: $(BUILD)/sar_cosim.vvp
@@ -30,9 +31,20 @@ $(BUILD):
 # PYTHON_EXE is the python with the klayout module
 layout: $(GDS)
 
-$(BUILD)/gds/%.gds: layout/%.py layout/core.py layout/kit.py
+$(BUILD)/gds/%.gds: layout/%.py layout/core.py layout/kit.py layout/layers.py
 	@test -n "$(PYTHON_EXE)" || { echo "ERROR: PYTHON_EXE (a python with the klayout module) is not set"; exit 1; }
 	$(PYTHON_EXE) layout/core.py $*
+
+# RF CELLS RESTORED
+# lna_core is signed off on Magic's extraction with each drawn RF cell made one instance again.
+# The old netlist is removed first, so that a failed merge leaves none for the sign-off to use.
+merged: $(MERGED)
+
+$(BUILD)/merged/%.spice: $(BUILD)/gds/%.gds circuits/%.spice layout/merge_rf.py layout/layers.py layout/magic.toml
+	@test -n "$(PYTHON_EXE)" || { echo "ERROR: PYTHON_EXE (a python with the klayout module) is not set"; exit 1; }
+	rm -f $@
+	signoff extract layout/magic.toml $* --to $(BUILD)/magic
+	$(PYTHON_EXE) layout/merge_rf.py $*
 
 # PYTHON PACKAGES
 venv: $(VENV)/installed
@@ -48,13 +60,25 @@ test: pytest signoff
 pytest: venv
 	$(WITH_VENV) python3 -m pytest -q tests
 
-# every configuration whole; the pending list is printed first
+# $(call side_by_side,NAMES,COMMAND): COMMAND once for each of NAMES, all at once, with $$name
+# standing for the name, each into $(BUILD)/logs/NAME.log; then each log in the order of NAMES,
+# and the worst exit code (2 where a run left none)
+side_by_side = mkdir -p $(BUILD)/logs; \
+	for name in $(1); do \
+	  ( $(2) > $(BUILD)/logs/$$name.log 2>&1; echo $$? > $(BUILD)/logs/$$name.exit ) & \
+	done; wait; \
+	worst=0; \
+	for name in $(1); do \
+	  cat $(BUILD)/logs/$$name.log; \
+	  code=$$(cat $(BUILD)/logs/$$name.exit 2>/dev/null || echo 2); \
+	  [ "$$code" -gt "$$worst" ] && worst=$$code; \
+	done; exit $$worst
+
+# every configuration whole, side by side; the pending list is printed first
 signoff: all venv
 	@echo "signoff/pending:"; cat signoff/pending
 	git describe --always --dirty > $(BUILD)/signoff.commit
-	@for config in $(CONFIGS); do \
-	  $(WITH_VENV) signoff run $$config || exit $$?; \
-	done
+	@$(call side_by_side,$(notdir $(CONFIGS:.toml=)),$(WITH_VENV) signoff run signoff/$$name.toml)
 
 # the calibrated amplifier at typical: search, hold, gm, power, S-parameters, noise, tone
 typical: all venv
@@ -67,6 +91,15 @@ crossings: all venv
 	$(WITH_VENV) signoff sim benches/crossings.toml cal rf comparator_ramp --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings \
 	  || echo "crossings: signoff sim exited non-zero, see the verdict in doc/crossings.md"
 	$(WITH_VENV) python3 benches/crossings_table.py $(BUILD)/crossings > doc/crossings.md
+
+# outside CI: the comparator on the replica pair and the DAC as the loop drives it, at the four
+# corners side by side, each at the code that the search keeps there in the sign-off (the ramp
+# spans 4 mV, less than one DAC step, so the code must be the corner's own)
+LOOP_CODES := typical:29 slow_hot:30 fast_cold:27 slow_cold:26
+
+comparator_loop: all venv
+	@$(call side_by_side,$(LOOP_CODES),$(WITH_VENV) signoff sim benches/crossings.toml comparator_loop \
+	  --corner $${name%%:*} --at code=$${name##*:} --samples 0 --out $(BUILD)/comparator_loop/$${name%%:*})
 
 # outside CI: the model's whole power sweep at the four corners, recorded in doc/compression.md
 compression: all venv
