@@ -2,7 +2,7 @@ carrier-lna calibration: search, hold, core gm times RS, supply power
 .include frame.spice
 
 * typical gm x RS without mismatch, from this bench at the typical corner on the extracted core
-.param gmr_typical=1.7095
+.param gmr_typical=1.7415
 .csparam vsupply={vdd}
 .csparam period={tclk}
 .csparam gmr_ref={gmr_typical}
@@ -59,8 +59,8 @@ print sink_margin copy_margin
 let i_m1 = (v(xdut.xld.mid) - v(xdut.d))/@r.xdut.xld.r1[resistance]
 let vds_m1 = v(xdut.xcore.x) - v(xdut.s)
 let vds_m2 = v(xdut.d) - v(xdut.xcore.x)
-let vds_mb = v(xdut.xcore.xb)
-let vds_mbc = v(xdut.icore) - v(xdut.xcore.xb)
+let vds_mb = v(xdut.xcore.xb1) - v(xdut.xcore.sb1)
+let vds_mbc = v(xdut.icore) - v(xdut.xcore.xb1)
 set i_m1_value = $&i_m1
 set vds_m1_value = $&vds_m1
 set vds_m2_value = $&vds_m2

@@ -40,7 +40,7 @@ let low = -span_v
 let high = span_v
 let length = 100n*2*span_v/coarse_v
 let tstop = 200n + length
-let decisions = length/100n
+let decisions = floor(length/100n + 0.5)
 let rate = 2*span_v/length
 let coarse_found = 0
 let coarse_threshold = 0
@@ -60,7 +60,11 @@ reset
 tran 5n $&tstop
 while k lt 2 + decisions
   let t = k*100n + 99n
+  let decision = -1
   meas tran decision find v(out) at=$&t
+  if decision lt 0
+    echo ERROR: no output read at $&t s
+  end
   if decision gt vhalf
     if coarse_found eq 0
       let coarse_found = 1
@@ -79,7 +83,7 @@ if coarse_found eq 1
   let high = coarse_threshold + above_v
   let length = 100n*(high - low)/fine_v
   let tstop = 200n + 2*length
-  let decisions = length/100n
+  let decisions = floor(length/100n + 0.5)
   let rate = (high - low)/length
   alterparam start = $&low
   alterparam stop = $&high
@@ -89,7 +93,11 @@ if coarse_found eq 1
   let k = 2
   while k lt 2 + 2*decisions
     let t = k*100n + 99n
+    let decision = -1
     meas tran decision find v(out) at=$&t
+    if decision lt 0
+      echo ERROR: no output read at $&t s
+    end
     if k lt 2 + decisions
       let dv = low + rate*(k*100n + 50n - 200n)
       if decision gt vhalf

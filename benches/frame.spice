@@ -6,12 +6,18 @@
 .param iref_scale=1
 
 * SUPPLY AND REFERENCE
-vdd vdd 0 {vdd}
-iref vdd iref {10u*iref_scale}
+* The supply reaches the on-chip decoupling through a bond wire and the package, since
+* the tank returns its signal current through vdd.
+vdd vboard 0 {vdd}
+lbond vboard vbond 1n
+rbond vbond vdd 0.2
+iref vboard iref {10u*iref_scale}
 
 * CLOCK AND RESET
-* 10 MHz, 1 ns edges, through 100 ohm of driver; rst_n released between clock edges
-vclk clks 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+* 10 MHz through 100 ohm of driver; rst_n released between clock edges. With 1 ns edges
+* ngspice rejected steps after the logic had run ahead in two mismatch samples, which
+* d_cosim cannot undo (time reversal); 2 ns edges avoid it.
+vclk clks 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
 rclk clks clk 100
 vrst rsts 0 pwl(0 0 {trel} 0 {trel+1n} {vdd})
 rrst rsts rst_n 100

@@ -1,34 +1,76 @@
-carrier-lna replica pair: branch current at balance, as a DAC code
+carrier-lna replica pair: DAC code at which the replica branches balance
+.include ../circuits/current_dac.spice
 .include ../circuits/replica_pair.spice
 
-* The DAC gives each replica branch 37.5 uA per code step over a base of
-* 16 steps. The sweep runs well past codes 0 and 63, so a corner that
-* balances outside the range still prints its code.
-.param istep=37.5u
-.csparam istep_a={istep}
+.csparam vsupply={vdd}
+vdd vdd 0 {vdd}
+iref vdd iref 10u
 
-* BRANCH CURRENTS
-* the source into vb copies the swept source into va exactly
-ia 0 na dc 1m
-vsense na va 0
-fb 0 vb vsense 1
+* CODE AND CALIBRATION INPUTS
+* each driven like a logic output of about 1 kohm
+vbit0 bit0 0 0
+vbit1 bit1 0 0
+vbit2 bit2 0 0
+vbit3 bit3 0 0
+vbit4 bit4 0 0
+vbit5 bit5 0 0
+rbit0 bit0 b0 1k
+rbit1 bit1 b1 1k
+rbit2 bit2 b2 1k
+rbit3 bit3 b3 1k
+rbit4 bit4 b4 1k
+rbit5 bit5 b5 1k
+vcal cal 0 {vdd}
+rcal cal cal_en 1k
+
+* CORE AND CASCODE LOADS
+* icore sees MB as two diode-connected units without MBC, which sets about the same gate
+* voltage; ncas sees the amplifier's own two stacked diodes
+xmb1 icore icore 0 0 sg13_lv_nmos w=8u l=0.13u ng=4
+xmb2 icore icore 0 0 sg13_lv_nmos w=8u l=0.13u ng=4
+xcasd2 ncas ncas nmid 0 sg13_lv_nmos w=8u l=0.13u ng=4
+xcasd1 nmid nmid 0 0 sg13_lv_nmos w=8u l=0.13u ng=4
+
+xdac iref b0 b1 b2 b3 b4 b5 cal_en icore ncas va vb vdd 0 current_dac
 xdut va vb 0 replica_pair
 
+.save v(va) v(vb)
+
 .control
-dc ia 0.2m 5m 2u
-let vdiff = v(va) - v(vb)
-let last = length(vdiff) - 1
-let low_end = vdiff[0]
-let high_end = vdiff[last]
+* CODE SWEEP
+* the vectors are made before the first op, in the constants plot, so every op plot sees them
+let vdiff = vector(64)
+let code = 0
+while code le 63
+  foreach bit 0 1 2 3 4 5
+    let weight = 2^$bit
+    let level = vsupply*(floor(code/weight) - 2*floor(code/(2*weight)))
+    alter vbit$bit dc = $&level
+  end
+  op
+  let vdiff[code] = v(va) - v(vb)
+  let code = code + 1
+end
 
 * BALANCE
 * va is above vb at low current and below it once I*RS takes over
-if (low_end gt 0) & (high_end lt 0)
-  meas dc i_balance when vdiff=0
-  let balance_code = i_balance/istep_a - 16
-  print balance_code
+let crossing = -1
+let step = 0
+while step le 62
+  if crossing lt 0
+    if (vdiff[step] gt 0) & (vdiff[step + 1] le 0)
+      let crossing = step
+    end
+  end
+  let step = step + 1
+end
+if crossing lt 0
+  echo ERROR: V(va) - V(vb) does not change sign between codes 0 and 63
 else
-  echo ERROR: V(va) and V(vb) do not cross between 0.2 mA and 5 mA
+  let before = vdiff[crossing]
+  let after = vdiff[crossing + 1]
+  let balance_code = crossing + before/(before - after)
+  print balance_code
 end
 .endc
 .end

@@ -11,9 +11,9 @@
 * Cdc 2 pF: 16 ohm at 5 GHz, tuned out by the off-chip Lg. The bottom plate
 * (second node) is on rfin, where its substrate load adds to the pad's, never on the gate.
 xcdc g rfin vss cap_rfcmim w=36u l=36u
-* Ls sets Re(Zin) = wT Ls. The drawn core's gate ring adds about 50 fF at the gate, which
-* lowers wT, so Ls is 0.7 nH; 3 pH of it is M1's drawn source route, so the coil is 0.697 nH.
-xls s vss coil l=0.697n q=12
+* Ls sets Re(Zin) = wT Ls; 0.74 nH with the RF cells whole, where the finger-split netlist
+* needed 0.7 nH. rfeed is M1's drawn source route (0.45 ohm); its 3 pH is left out.
+xls s vss coil l=0.74n q=12 rfeed=0.45
 xcore g s d vcas icore vss lna_core
 
 * CASCODE BIAS
@@ -27,16 +27,17 @@ xrcas ncas vcas vss rppd w=0.5u l=20u b=0
 xccas vcas vss cap_cmim w=40u l=40u
 
 * DRAIN TANK AND TAPPED OUTPUT
-xld vdd d coil l=2.4n q=12
-* Rdq (2.4 kohm) and Ld's loss (900 ohm) with the tap give about 250 ohm at the drain,
-* a loaded Q near 3.3, so the cap corners move the band edges by under 1 dB
-xrdq vdd d vss rppd w=1u l=9u b=0
-* C1 : C2 taps the 50 ohm load up to about 400 ohm at the drain and centres the tank at 5 GHz
-xc1 d rfout vss cap_rfcmim w=14.5u l=14.5u  $ bottom plate on the 50 ohm side
-xc2 rfout vss vss cap_rfcmim w=19.7u l=19.7u
-* 2 kohm gives rfout a DC level and the port some loss below the band, where
-* the tap alone reflects almost everything and mu sat within 0.1 % of 1
-xrout rfout vss vss rppd w=1u l=7.7u b=0
+* The MIM corners move the tank by about 3 % either way, so S22 holds -10 dB over the
+* band only at a low loaded Q. Rdq (1.7 kohm) and Ld's loss (1.1 kohm) load the drain,
+* and Rout loads the port side.
+xld vdd d coil l=2.82n q=12
+xrdq vdd d vss rppd w=1u l=6.2u b=0
+* C1 : C2 taps the 50 ohm load up to the drain and centres the tank at 5 GHz
+xc1 d rfout vss cap_rfcmim w=13.4u l=13.4u  $ bottom plate on the 50 ohm side
+xc2 rfout vss vss cap_rfcmim w=11.5u l=11.5u
+* 590 ohm gives rfout a DC level and lowers the output Q for S22 at the cap corners,
+* at about 0.4 dB of gain; it also keeps mu clear of 1 below the band
+xrout rfout vss vss rppd w=1u l=2u b=0
 
 * BIAS CALIBRATION
 xdac iref code0 code1 code2 code3 code4 code5 cal_en icore ncas va vb vdd vss current_dac
@@ -45,8 +46,16 @@ xcmp va vb cmp_clk cmp vdd vss comparator
 xsar clk rst_n cmp cmp_clk code0 code1 code2 code3 code4 code5 cal_en done vdd vss sar_interface
 
 * SUPPLY DECOUPLING
+* 22 pF holds vdd at the tank's frequency. With the bond wire it rings near 1 GHz, so
+* three more cells, each behind 19 ohm (about sqrt(L/C) for the whole bank), damp it.
 xcdec1 vdd vss cap_cmim w=60u l=60u
 xcdec2 vdd vss cap_cmim w=60u l=60u
 xcdec3 vdd vss cap_cmim w=60u l=60u
 xcdec4 vdd vss cap_cmim w=60u l=60u
+xrdamp1 vdd damp1 vss rppd w=12u l=0.6u b=0
+xcdamp1 damp1 vss cap_cmim w=60u l=60u
+xrdamp2 vdd damp2 vss rppd w=12u l=0.6u b=0
+xcdamp2 damp2 vss cap_cmim w=60u l=60u
+xrdamp3 vdd damp3 vss rppd w=12u l=0.6u b=0
+xcdamp3 damp3 vss cap_cmim w=60u l=60u
 .ends carrier_lna
