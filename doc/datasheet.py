@@ -36,13 +36,14 @@ FIGURE_SIZE = (7, 4)  # inches, at 100 dpi
 DPI = 100
 
 # figures that the rf post prints and the rows that judge them
-RF_ROWS = {"s21_band": "s21_min_db", "s11_band": "s11_max_db", "nf_band": "nf_max_db"}
+RF_ROWS = {"s21_band": "s21_min_db", "s11_band": "s11_max_db", "s22_band": "s22_max_db", "nf_band": "nf_max_db"}
 
 # ROW NAMES FOR THE TABLE
 SHORT = {
     "s21_band": "S21, lowest from 4.8 to 5.2 GHz",
     "nf_band": "noise figure, highest from 4.8 to 5.2 GHz",
     "s11_band": "S11, highest from 4.8 to 5.2 GHz",
+    "s22_band": "S22, highest from 4.8 to 5.2 GHz",
     "rollett_k": "Rollett K, lowest from 0.5 to 20 GHz",
     "stability_mu": "mu (Edwards-Sinsky), lowest from 0.5 to 20 GHz",
     "gm_r_spread": "gm·RS against typical, mismatch included",
@@ -199,18 +200,23 @@ def read_table(path, rows):
 
 
 def read_netlists(folder):
-    """Cells simulated from their extraction and cells simulated from their schematic."""
+    """Cells simulated from their extraction, cells simulated from their schematic, and the
+    extracted cells whose netlist is the project's own (RF cells restored by layout/merge_rf.py)."""
     if not folder.is_dir():
         raise DatasheetError(f"{folder}: missing folder")
-    extracted, schematic = [], []
+    extracted, schematic, restored = [], [], []
     for path in sorted(folder.glob("*.spice")):
+        first = read_text(path).partition("\n")[0]
         if path.name.endswith(".schematic.spice"):
             schematic.append(path.name.removesuffix(".schematic.spice"))
-        elif "extracted by Magic" in read_text(path).partition("\n")[0]:
+        elif "extracted by Magic" in first:
             extracted.append(path.stem)
+        elif "extracted by the project" in first:
+            extracted.append(path.stem)
+            restored.append(path.stem)
         else:
-            raise DatasheetError(f"{path}: neither a schematic nor an extraction by Magic")
-    return extracted, schematic
+            raise DatasheetError(f"{path}: neither a schematic nor an extraction")
+    return extracted, schematic, restored
 
 
 def load_run(run, name):
@@ -488,7 +494,7 @@ def show(value, integral):
 
 
 def extracted_note(run):
-    extracted, schematic = run[TOP]["netlists"]
+    extracted, schematic, restored = run[TOP]["netlists"]
     cells = run[TOP]["config"].get("library", {}).get("cells", [])
     own = [cell for cell in schematic if cell in cells]
     kit = [cell for cell in schematic if cell not in cells]
@@ -505,6 +511,11 @@ def extracted_note(run):
         f"Figures from the extracted core were simulated with {join(extracted)} from their extracted layout "
         f"with {wiring} (Magic), and with {schematic_words} from their SPICE netlists."
     )
+    if restored:
+        note += (
+            f" In {join(restored)} every drawn RF cell is restored from Magic's one-finger devices to one instance "
+            "of its drawn width and finger count (layout/merge_rf.py), with every wiring capacitance kept."
+        )
     marked = any(
         entry["netlist"] == "schematic" for corners in run[TOP]["values"].values() for entries in corners.values() for entry in entries
     )
@@ -528,7 +539,7 @@ def source(run, config, row):
     netlists = {entry["netlist"] for entries in part["values"].get(row["name"], {}).values() for entry in entries}
     if len(netlists) > 1:
         raise DatasheetError(f"{config} values.csv: row {row['name']} mixes netlists {sorted(netlists)}")
-    extracted, schematic = part["netlists"]
+    extracted, schematic, _ = part["netlists"]
 
     # the level above names its netlist "configured" once no cell is a schematic
     if config == TOP:

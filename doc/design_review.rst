@@ -7,7 +7,8 @@ the CPU time of the longest run) and reported only faults that could be shown wi
 A second reading of the plan against the specification added row S1. Nothing was simulated in
 either review, so the numbers in rows R1 to R11 and S1 are hand estimates that the benches then
 measure. Rows R12 to R16 come from a later review of the first build, which read the netlists,
-benches and notes and ran short simulations to show each case.
+benches and notes and ran short simulations to show each case. Rows R17 to R23 come from a review
+of the drawn core, which did the same on its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -154,3 +155,67 @@ benches and notes and ran short simulations to show each case.
        gm RS). M1's source route is about 3 pH and 0.45 ohm, and the 3 pH is taken out of the
        Ls coil. The estimates are in the layout notes.
      - the layout notes; rf and cal on the extracted core
+   * - R17
+     - Magic extracts each RF cell finger by finger, and the kit's RF model changes below three
+       fingers (40 nm more charge length, a different gate resistance), so each M1 cell read
+       10.5 fF of gate capacitance split against 7.5 fF whole. Lg, Ls and the tap had been tuned
+       on the split netlist. With the cells whole S11 was -7.6 to -8.0 dB at the four corners,
+       where the sign-off printed -11.7 to -12.3 dB.
+     - serious
+     - lna_core is signed off on its own netlist (build/merged/lna_core.spice), Magic's
+       extraction with every drawn RF cell restored as one instance at rfmode=1 and
+       pre_layout=0 by layout/merge_rf.py at every build. Lg, Ls, the tank and the tap were
+       retuned on it with the supply fed through a bond wire.
+     - run M of the design notes: rf at every corner on the merged netlist (s11_band,
+       s21_band, s22_band, nf_band); run X at every crossing; tests/test_merge_rf.py
+   * - R18
+     - MB sat 30 um from M1's centroid, as plain cells turned 90 degrees outside the RF cells'
+       rings, where no bench can see a gradient between the two.
+     - serious
+     - MB is two cells of M1's kind at the two ends of M1's row, inside the shared ring, with a
+       dummy cell beyond each, and is rfmode=1 in the schematic. MB's and M1's centroids
+       coincide in the GDS.
+     - run M: lna_core's mirror_ratio (5.99 to 6.02); the centroids read from the GDS in the
+       layout notes
+   * - R19
+     - The mirror bench returned M1's source through 1 ohm where the amplifier has the coil's
+       1.8 ohm and the route's 0.45 ohm, so M1 carried about 4 % less than six times icore.
+     - moderate
+     - Each MB cell has its own source resistor of twelve times the coil's DC resistance, and
+       the routes match cell for cell. The coil model carries the route as rfeed, and the mirror
+       bench uses the amplifier's own Ls line, which a test compares with the amplifier's.
+     - run M: mirror_ratio on the drawn cell (5.99 to 6.02); tests/test_bench_lines.py
+   * - R20
+     - MA's six units formed a 2 x 3 cluster in the array's middle (mean r^2 27 um^2 against
+       MR's 124 um^2), and the straps over MR's columns differed from those over MA's and
+       crossed RS.
+     - moderate
+     - MA's units are spread in three pairs mirrored through the centre, so both devices have a
+       mean r^2 of 104.3 um^2 about one centroid. Every column carries the same four straps,
+       and no metal crosses RS. replica_balance takes its code from the DAC's own replica
+       copies at the corner.
+     - run M: balance_code (29.34, 30.84, 27.89 and 26.22 against the searched 29, 30, 27
+       and 26), gm_r_spread; the moments read from the GDS in the layout notes
+   * - R21
+     - The model's drain current is limited by a symmetric tanh at the knee current, so its
+       P1dB is the knee drive less 2.9 dB, and M1's own compression is left out.
+     - serious
+     - Not mended yet: a one-sided drain clamp and M1's gm nonlinearity, with a transistor
+       compression bench at every corner.
+     - open
+   * - R22
+     - The logic bench's loop model answers 20 ns after the code moves, before the falling edge
+       at which the real comparator decides, so a search that samples cmp on the falling edge
+       still passes.
+     - moderate
+     - Not mended yet: the loop model decides at the falling edge with a seeded settling time.
+     - open
+   * - R23
+     - The output is sold as 50 ohm with an in-band S22 of -4.7 dB at fast_cold, and no row or
+       datasheet line showed S22.
+     - moderate
+     - The tank and the tap were retuned for S22 at every corner, with a 590 ohm rppd at rfout
+       lowering the output Q, and row s22_band holds S22 at most -10 dB in band at every
+       corner.
+     - run M: s22_band at every corner (at most -10.67 dB); run X: at every crossing (at most
+       -11.48 dB)

@@ -26,36 +26,39 @@ with an rppd resistor RS in the wide side) sits at its constant-gm point. The co
 
 ## Results
 
-All figures are after calibration, from `signoff run signoff/carrier_lna.toml` in the CI run of
-commit e696444 on a clean clone (carrier_lna SIGNOFF PASS), with lna_core, replica_pair and the
-comparator simulated from the extraction of their layout and current_dac as a schematic. Each
-corner is run without mismatch, and the calibration again with eight mismatch samples a corner.
-The transistor rows are the same to the last digit as run E of the design notes (dee930f).
+All figures are after calibration, from run M of doc/design_notes.md: `make signoff` at commit
+a598490, every configuration SIGNOFF PASS. lna_core is simulated from Magic's extraction with
+each drawn RF cell restored as one instance (layout/merge_rf.py), replica_pair and the
+comparator from their extraction, and current_dac as a schematic. Each corner is run without
+mismatch, and the calibration again with eight mismatch samples a corner. The supply comes in
+through a bond wire of 1 nH and 0.2 ohm.
 
 | figure | limit | typical | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|---|
 | searched code | 1 to 62 | 29 | 30 | 27 | 26 |
 | cycles from reset release to done | at most 8 | 8 | 8 | 8 | 8 |
-| S21, lowest in band (dB) | at least 11 | 13.45 | 13.09 | 12.80 | 13.53 |
-| S11, highest in band (dB) | at most -8 | -11.74 | -11.79 | -11.81 | -12.31 |
-| NF, highest in band (dB) | at most 4.0 | 1.35 | 1.67 | 1.05 | 1.12 |
-| Rollett K, lowest 0.5 to 20 GHz | above 1 | 3.50 | 3.66 | 3.44 | 3.83 |
-| mu, lowest 0.5 to 20 GHz | above 1 | 1.020 | 1.020 | 1.019 | 1.020 |
-| gm·RS against typical, no mismatch | | 0.0 % | -2.7 % | -0.4 % | +1.2 % |
-| gm·RS against typical, 8 mismatch samples | within 15 % | -3.1 to +3.1 % | -5.1 to +1.1 % | -2.9 to +3.2 % | -3.0 to +4.6 % |
-| supply power (mW) | at most 10 at typical | 5.00 | 4.23 | 5.75 | 3.61 |
-| 5 GHz tone gain, transient (dB) | at least 11 at typical | 14.06 | | | |
-| input P1dB at 5 GHz, model (dBm) | at least -22 | -16.9 | -17.5 | -15.7 | -17.3 |
-| model S21 minus transistors' at 5 GHz (dB) | within 1 | -0.38 | -0.38 | -0.44 | -0.57 |
+| S21, lowest in band (dB) | at least 11 | 13.43 | 12.67 | 13.96 | 13.10 |
+| S11, highest in band (dB) | at most -8 | -11.59 | -11.85 | -10.89 | -11.63 |
+| S22, highest in band (dB) | at most -10 (own row) | -14.71 | -10.99 | -10.67 | -10.85 |
+| NF, highest in band (dB) | at most 4.0 | 1.42 | 1.73 | 1.11 | 1.16 |
+| Rollett K, lowest 0.5 to 20 GHz | above 1 | 3.46 | 3.55 | 3.49 | 3.69 |
+| mu, lowest 0.5 to 20 GHz | above 1 | 1.045 | 1.041 | 1.050 | 1.039 |
+| gm·RS against typical, no mismatch | | 0.0 % | -2.9 % | -0.4 % | +1.3 % |
+| gm·RS against typical, 8 mismatch samples | within 15 % | -4.5 to +4.5 % | -5.5 to +0.8 % | -3.9 to +4.5 % | -3.3 to +5.8 % |
+| supply power (mW) | at most 10 at typical | 5.16 | 4.36 | 5.94 | 3.72 |
+| 5 GHz tone gain, transient (dB) | at least 11 at typical | 13.99 | | | |
+| input P1dB at 5 GHz, model (dBm) | at least -22 | -16.5 | -16.4 | -16.4 | -17.3 |
+| model S21 minus transistors' at 5 GHz (dB) | within 1 | +0.04 | -0.08 | +0.19 | -0.04 |
 
 The search logic passes its Icarus bench with no failure, and the kit's OpenROAD flow routes it
 with no violation, 3.45 ns of setup slack and 0.13 ns of hold slack, the worse of the slow and
 fast corners with a 5 % derate. doc/datasheet.md holds every row with its curves and the layout.
 
-The comparator's offset sigma, its drawn-block rows and the crossings of process, supply,
-temperature, passives and IREF are in doc/design_notes.md and doc/crossings.md. Input P1dB comes
-from the behavioural model; a transient tone sweep on the transistors at typical loses 1 dB near
--14 dBm, about 3 dB above the model's figure (design notes, Behavioural model). Only
+The comparator's offset sigma, the drawn-block rows and the crossings of process, supply,
+temperature, passives and IREF are in doc/design_notes.md and doc/crossings.md; every row and
+s22_band hold at every crossing (run X). Input P1dB comes from the behavioural model; a
+transient tone sweep on the transistors at typical, on the earlier finger-split extraction, lost
+1 dB near -14 dBm, about 3 dB above the model's figure then (design notes, Behavioural model). Only
 the two kit-rule items remain in signoff/pending, and doc/design_review.rst holds the review of
 the plan and of the first build.
 
@@ -63,17 +66,17 @@ the plan and of the first build.
 
 | file | content |
 |---|---|
-| circuits/lna_core.spice | M1 and its cascode M2, the bias mirror MB with its cascode copy, RB and CB |
+| circuits/lna_core.spice | M1 and its cascode M2, the bias mirror MB (two RF cells of M1's kind, each with a source resistor) with its cascode copy, RB and CB |
 | circuits/current_dac.spice | 6-bit current DAC on a 16-unit base, PMOS copies to the core and the two replica branches |
 | circuits/replica_pair.spice | MA and MR (1 : 4) with RS |
 | circuits/comparator.spice | StrongARM latch with 2 kohm input resistors and 3 pF input capacitors, SR latch, output inverter |
 | circuits/sar_interface.spice | cosimulation of the search logic, its bridges and kit-cell drivers |
-| circuits/carrier_lna.spice | the level above: Cdc, Ls, Ld, Rdq, C1, C2, the cascode bias stack, decoupling |
+| circuits/carrier_lna.spice | the level above: Cdc, Ls, Ld, Rdq, C1, C2, Rout, the cascode bias stack, damped decoupling |
 | circuits/coils.spice | lumped coil model: series L and R for Q at 5 GHz, shunt C for self-resonance |
 | rtl/sar_search.sv | reset synchroniser and successive-approximation search |
 | model/carrier_lna_model.va | Verilog-A model of the calibrated amplifier: input match, gm into the tank and tap, noise, compression at the drain's swing limit |
 | flow/ | the search logic through OpenROAD-flow-scripts on ihp-sg13g2, timed at the slow and fast corners with a 5 % derate |
-| layout/ | the klayout.db script that draws lna_core, replica_pair and the comparator, its notes, and the LU.b measure |
+| layout/ | the klayout.db script that draws lna_core, replica_pair and the comparator, its notes, the LU.b measure, and merge_rf.py, which restores lna_core's RF cells in Magic's extraction |
 | benches/ | cal, rf and tone decks, the rf bench's post (figures and a Touchstone file), comparator_ramp (the comparator alone), comparator_loop (the comparator on the replica pair), lna_mirror, replica_balance, the model bench (model.py), the logic's testbench (sar_bench.sv), and the crossings configuration with its table script |
 | doc/ | the datasheet and its generator, the design notes, the review, the crossings table |
 | measure/ | S-parameters, Rollett K, mu and noise figure from the simulator's output |
@@ -82,11 +85,12 @@ the plan and of the first build.
 
 | cell | size (um) | sign-off | row of its own |
 |---|---|---|---|
-| lna_core | 95.6 x 31.2 | signoff/lna_core.toml | M1 to MB current ratio at the typical code, 5.82 to 6.18 |
-| replica_pair | 29.0 x 54.8 | signoff/replica_pair.toml | code at which the pair balances with equal branch currents, 1 to 62 |
+| lna_core | 100.4 x 31.2 | signoff/lna_core.toml | M1 to MB current ratio at the typical code, 5.82 to 6.18 |
+| replica_pair | 29.2 x 54.8 | signoff/replica_pair.toml | code at which the pair balances on the DAC's own replica copies, 1 to 62 |
 | comparator | 123.4 x 51.0 | signoff/comparator.toml | input offset sigma at most 3 mV over 30 samples, at every corner |
 
-Each is DRC clean and LVS matched in CI, and its extraction stands in the amplifier's sign-off.
+Each is DRC clean and LVS matched in CI, and its extraction stands in the amplifier's sign-off;
+for lna_core that is the merged netlist that `make merged` writes into build/merged/.
 current_dac stays a schematic. layout/README.md has the estimates that a capacitance-only
 extraction leaves out.
 
@@ -94,8 +98,8 @@ extraction leaves out.
 
 | pin | direction | note |
 |---|---|---|
-| rfin | in | 50 ohm through the off-chip Lg, DC-blocked on chip |
-| rfout | out | 50 ohm, tap of the drain tank |
+| rfin | in | 50 ohm through the off-chip Lg (4.8 nH, Q 30), DC-blocked on chip |
+| rfout | out | 50 ohm, tap of the drain tank, about 590 ohm to ground |
 | iref | in | 10 uA into the pin |
 | clk | in | 10 MHz CMOS, needed only while calibrating |
 | rst_n | in | active low; its release starts calibration |
@@ -106,13 +110,13 @@ extraction leaves out.
 ## Running
 
 Every target makes its own Python venv in build/venv from requirements.txt and draws the layout
-into build/gds/ first. The calibrated amplifier at typical (search, hold, gm and power,
+into build/gds/ first, and lna_core's merged netlist into build/merged/. The calibrated amplifier at typical (search, hold, gm and power,
 S-parameters and noise, then a 5 GHz tone), printing its figures, in a few minutes:
 
     make typical
 
 The tests, as CI runs them (the pytest suite, then `signoff run` on every configuration in
-signoff/):
+signoff/, side by side, each into build/logs/NAME.log):
 
     make test
 
@@ -120,6 +124,11 @@ The shortest bench of each block at the crossings, outside CI, which regenerates
 doc/crossings.md:
 
     make crossings
+
+The comparator on the DAC and the replica pair at a held code, as the loop drives it, at the
+four corners, outside CI since it holds no row:
+
+    make comparator_loop
 
 The model's whole power sweep at the four corners, recorded in doc/compression.md:
 

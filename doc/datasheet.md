@@ -16,7 +16,7 @@ or the routed logic. Nothing here is measured silicon.
 | pin | direction | description |
 |---|---|---|
 | rfin | in | RF input, 50 ohm through the off-chip Lg; DC-blocked on chip by Cdc |
-| rfout | out | RF output, 50 ohm, the tap of the drain tank; held at ground by 2 kohm |
+| rfout | out | RF output, 50 ohm, the tap of the drain tank; held at ground by about 590 ohm |
 | iref | in | bias reference, 10 uA sunk into the pin |
 | clk | in | calibration clock, 10 MHz CMOS; needed only until done rises |
 | rst_n | in | active-low reset; its release starts a calibration |
@@ -34,9 +34,11 @@ or the routed logic. Nothing here is measured silicon.
 | calibration clock | | 10 | | MHz |
 | band | 4.8 | | 5.2 | GHz |
 | source and load impedance | | 50 | | ohm |
-| off-chip gate coil Lg (Q at 5 GHz at least 30) | | 3.9 | | nH |
+| off-chip gate coil Lg (Q at 5 GHz at least 30) | | 4.8 | | nH |
 
-The benches put 50 fF on each pad, because the kit's bondpad model is empty. The corners are
+The benches put 50 fF on each pad, because the kit's bondpad model is empty, and feed vdd through
+a bond wire and package of 1 nH and 0.2 ohm onto the on-chip decoupling (22 pF, and three more cells
+of 5.4 pF, each behind 19 ohm, that damp the wire's ring near 1 GHz). The corners are
 typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, worst-case passives), fast_cold (ff,
 1.32 V, -40 C, best-case passives) and slow_cold (ss, 1.08 V, -40 C, worst-case passives).
 
@@ -54,37 +56,38 @@ search.
 
 | parameter | limit | unit | typical | slow_hot | fast_cold | slow_cold | status | figure from |
 |---|---|---|---|---|---|---|---|---|
-| S21, lowest from 4.8 to 5.2 GHz | at least 11 | dB | 13.45 | 13.09 | 12.80 | 13.53 | met | extracted core |
-| noise figure, highest from 4.8 to 5.2 GHz | at most 4 | dB | 1.351 | 1.668 | 1.050 | 1.122 | met | extracted core |
-| S11, highest from 4.8 to 5.2 GHz | at most -8 | dB | -11.74 | -11.79 | -11.81 | -12.31 | met | extracted core |
-| Rollett K, lowest from 0.5 to 20 GHz | at least 1 |  | 3.497 | 3.659 | 3.439 | 3.830 | met | extracted core |
-| mu (Edwards-Sinsky), lowest from 0.5 to 20 GHz | at least 1 |  | 1.020 | 1.020 | 1.019 | 1.020 | met | extracted core |
-| gm·RS against typical, mismatch included, worst of 8 samples | at least -15, at most 15 | % | 3.113 | -5.112 | 3.162 | 4.640 | met | extracted core |
-| gm·RS against typical, typical corner without mismatch | at least -1, at most 1 | % | 0.002466 |  |  |  | met | extracted core |
-| input P1dB at 5 GHz | at least -22 | dBm | -16.93 | -17.54 | -15.72 | -17.35 | met | model, parameters from the extracted core |
-| supply power after calibration | at most 10 | mW | 4.998 |  |  |  | met | extracted core |
-| model S21 at 5 GHz minus transistor S21 | at least -1, at most 1 | dB | -0.3784 | -0.3762 | -0.4442 | -0.5678 | met | model, parameters from the extracted core |
-| noise figure, highest from 4.8 to 5.2 GHz | at most 3 | dB | 1.351 |  |  |  | met, stretch goal | extracted core |
-| gain of a 5 GHz tone after calibration, transient | at least 11 | dB | 14.06 |  |  |  | met | extracted core |
+| S21, lowest from 4.8 to 5.2 GHz | at least 11 | dB | 13.43 | 12.67 | 13.96 | 13.10 | met | extracted core |
+| noise figure, highest from 4.8 to 5.2 GHz | at most 4 | dB | 1.422 | 1.732 | 1.112 | 1.159 | met | extracted core |
+| S11, highest from 4.8 to 5.2 GHz | at most -8 | dB | -11.59 | -11.85 | -10.89 | -11.63 | met | extracted core |
+| Rollett K, lowest from 0.5 to 20 GHz | at least 1 |  | 3.461 | 3.550 | 3.490 | 3.694 | met | extracted core |
+| mu (Edwards-Sinsky), lowest from 0.5 to 20 GHz | at least 1 |  | 1.045 | 1.041 | 1.050 | 1.039 | met | extracted core |
+| gm·RS against typical, mismatch included, worst of 8 samples | at least -15, at most 15 | % | -4.518 | -5.532 | 4.493 | 5.752 | met | extracted core |
+| gm·RS against typical, typical corner without mismatch | at least -1, at most 1 | % | 0.002757 |  |  |  | met | extracted core |
+| input P1dB at 5 GHz | at least -22 | dBm | -16.54 | -16.40 | -16.41 | -17.30 | met | model, parameters from the extracted core |
+| supply power after calibration | at most 10 | mW | 5.158 |  |  |  | met | extracted core |
+| model S21 at 5 GHz minus transistor S21 | at least -1, at most 1 | dB | 0.03695 | -0.08245 | 0.1933 | -0.03593 | met | model, parameters from the extracted core |
+| noise figure, highest from 4.8 to 5.2 GHz | at most 3 | dB | 1.422 |  |  |  | met, stretch goal | extracted core |
+| gain of a 5 GHz tone after calibration, transient | at least 11 | dB | 13.99 |  |  |  | met | extracted core |
 | searched code with done asserted | at least 1, at most 62 |  | 29 | 30 | 27 | 26 | met | extracted core |
 | clock cycles from reset release to done | at most 8 | cycles | 8 | 8 | 8 | 8 | met | extracted core |
 | search logic bench and reset test, failures | at most 0 |  | 0 |  |  |  | met | RTL in Icarus |
 | setup slack, worst of slow and fast | at least 0 | ns | 3.454 |  |  |  | met | routed layout (OpenROAD) |
 | hold slack, worst of slow and fast | at least 0 | ns | 0.1296 |  |  |  | met | routed layout (OpenROAD) |
 | violations after detailed routing | at most 0 |  | 0 |  |  |  | met | routed layout (OpenROAD) |
+| S22, highest from 4.8 to 5.2 GHz | at most -10 | dB | -14.71 | -10.99 | -10.67 | -10.85 | met | extracted core |
 | N+ in PWell beyond 20 um of a tie, lna_core | at most 0 | um2 | 0 |  |  |  | met | drawn layout (layout/lu_b.py) |
 | N+ in PWell beyond 20 um of a tie, replica_pair | at most 0 | um2 | 0 |  |  |  | met | drawn layout (layout/lu_b.py) |
 | N+ in PWell beyond 20 um of a tie, comparator | at most 0 | um2 | 0 |  |  |  | met | drawn layout (layout/lu_b.py) |
 | comparator input offset (sigma of 30 samples) | at most 3 | mV | 1.174 |  |  |  | met | extracted layout, signoff/comparator.toml |
 | comparator input offset (sigma of 30 samples) | at most 3 | mV |  | 1.295 | 1.054 | 1.068 | met | extracted layout, signoff/comparator.toml |
-| lna_core M1 to MB current ratio at the typical code | at least 5.82, at most 6.18 |  | 5.918 | 5.909 | 5.908 | 5.853 | met | extracted layout, signoff/lna_core.toml |
-| replica_pair balance code, equal branch currents | at least 1, at most 62 | code | 30.98 | 28.59 | 33.97 | 21.66 | met | extracted layout, signoff/replica_pair.toml |
+| lna_core M1 to MB current ratio at the typical code | at least 5.82, at most 6.18 |  | 6.019 | 6.022 | 5.995 | 5.990 | met | extracted layout, signoff/lna_core.toml |
+| replica_pair balance code, equal branch currents | at least 1, at most 62 | code | 29.34 | 30.84 | 27.89 | 26.22 | met | extracted layout, signoff/replica_pair.toml |
 
-Figures from the extracted core were simulated with comparator, lna_core and replica_pair from their extracted layout with wiring capacitance (Magic), and with current_dac and the kit's logic cells of the search interface (sg13g2_buf_1, sg13g2_buf_2, sg13g2_buf_4, sg13g2_nor2b_1) from their SPICE netlists. The sign-off marks these rows as on the schematic, because those cells have no extracted layout.
+Figures from the extracted core were simulated with comparator, lna_core and replica_pair from their extracted layout with wiring capacitance (Magic), and with current_dac and the kit's logic cells of the search interface (sg13g2_buf_1, sg13g2_buf_2, sg13g2_buf_4, sg13g2_nor2b_1) from their SPICE netlists. In lna_core every drawn RF cell is restored from Magic's one-finger devices to one instance of its drawn width and finger count (layout/merge_rf.py), with every wiring capacitance kept. The sign-off marks these rows as on the schematic, because those cells have no extracted layout.
 
 A row with mismatch samples shows the sample nearest its limit at each corner.
 
-Sign-off run at commit e696444: carrier_lna PASS, comparator PASS, lna_core PASS, replica_pair PASS.
+Sign-off run at commit a598490-dirty: carrier_lna PASS, comparator PASS, lna_core PASS, replica_pair PASS.
 
 <!-- figures: end -->
 
@@ -134,8 +137,9 @@ capacitor fault, for example) moves them. The bench then prints the model's S21 
 the transistors', and its input P1dB from a sweep of a 5 GHz tone from -40 to 0 dBm. The model
 holds at 5 GHz only: its elements are fitted at that frequency. It leaves out the input
 transistor's own compression and takes the drain's swing as the limit; on the transistors at
-typical a transient tone sweep loses 1 dB near -14 dBm input, so the model's P1dB is about 3 dB
-conservative there (design notes, Behavioural model).
+typical, on the earlier extraction that split each RF cell into fingers, a transient tone sweep
+lost 1 dB near -14 dBm input, about 3 dB above the model's P1dB then (design notes, Behavioural
+model). That sweep has not been run on the current netlist.
 
 ## Search logic
 
@@ -150,13 +154,16 @@ whose size is set by the platform's power grid.
 ## Layout
 
 The three leaves of the core are drawn by layout/core.py with the kit's PCells, are DRC clean and
-LVS matched, and are simulated from their extraction in the figures above. current_dac and the
-kit cells of the search interface are simulated from their schematics.
+LVS matched, and are simulated from their extraction in the figures above. Magic extracts each
+finger of an RF transistor as a device of its own, so lna_core is simulated from that extraction
+with every drawn RF cell made one instance again of its drawn width and finger count
+(layout/merge_rf.py), with all of Magic's wiring capacitance kept. current_dac and the kit cells
+of the search interface are simulated from their schematics.
 
 | cell | size (um) |
 |---|---|
-| lna_core (M1, M2, the bias mirror, RB, CB) | 95.6 x 31.2 |
-| replica_pair (MA, MR, RS) | 29.0 x 54.8 |
+| lna_core (M1, M2, the bias mirror, RB, CB) | 100.4 x 31.2 |
+| replica_pair (MA, MR, RS) | 29.2 x 54.8 |
 | comparator | 123.4 x 51.0 |
 
 ![lna_core](plots/layout_lna_core.png)

@@ -5,75 +5,91 @@ cause and fix. Each figure names the run that made it and says which netlist it 
 "Extracted" means that lna_core, replica_pair and the comparator are simulated from Magic's
 extraction of their layout (capacitance only), while current_dac and the kit's logic cells stay
 schematics; the sign-off prints such rows as "met on the schematic" because some cells have no
-layout. The runs are:
+layout. Since run M, lna_core's extraction is the merged netlist: Magic's extraction with each
+drawn RF cell made one instance again of its drawn width and finger count by layout/merge_rf.py
+(see the failures below for why). The runs are:
 
-- run E: `signoff run signoff/carrier_lna.toml` at commit dee930f, extracted. Each of the four
-  corners without mismatch, then eight mismatch samples a corner for the calibration.
+- run M: `make signoff` at commit a598490, whose only uncommitted change was in
+  doc/datasheet.py, which no bench reads. Every configuration in signoff/, side by side, on
+  the merged netlist: carrier_lna at each of the four corners without mismatch, then eight
+  mismatch samples a corner for the calibration; comparator, lna_core and replica_pair on their
+  own extractions. All four ended SIGNOFF PASS, in 19 min 43 s on eight cores.
 - run S: `signoff sim signoff/carrier_lna.toml rf --corner typical,slow_hot,fast_cold,slow_cold`
   at commit a0f9b10, the schematic retuned on the RF model before any block was drawn.
-- run C: `signoff run signoff/comparator.toml` and
-  `signoff sim signoff/carrier_lna.toml comparator_loop`, extracted.
-- run X: `make crossings`, extracted; its table is generated into doc/crossings.md.
+- run E: `signoff run signoff/carrier_lna.toml` at commit dee930f, on the first extraction, in
+  which each RF cell was simulated finger by finger. Its figures stand only where a section or a
+  failure below quotes it by name.
+- run X: `make crossings`, on the merged netlist; its table is generated into doc/crossings.md.
+- run P: `make compression` at commit a4d10aa, the model's whole power sweep at the four corners
+  with its parameters from the merged netlist; its table is generated into doc/compression.md.
 
 ## Calibration over corners, without mismatch
 
-From run E. The typical-corner constant of the cal bench is gm·RS = 1.7095, taken from the
-typical run itself on the extracted core.
+From run M. The typical-corner constant of the cal bench is gm·RS = 1.7415, taken from the
+typical run itself on the merged netlist.
 
 | corner | code | gm (mS) | gm·RS | deviation from typical | power (mW) | vcas (V) |
 |---|---|---|---|---|---|---|
-| typical | 29 | 26.48 | 1.710 | 0.0 % | 5.00 | 1.049 |
-| slow_hot | 30 | 23.36 | 1.664 | -2.7 % | 4.23 | 1.031 |
-| fast_cold | 27 | 29.28 | 1.702 | -0.4 % | 5.75 | 1.028 |
-| slow_cold | 26 | 24.64 | 1.731 | +1.2 % | 3.61 | 1.070 |
+| typical | 29 | 26.97 | 1.742 | 0.0 % | 5.16 | 1.049 |
+| slow_hot | 30 | 23.74 | 1.691 | -2.9 % | 4.36 | 1.031 |
+| fast_cold | 27 | 29.84 | 1.735 | -0.4 % | 5.94 | 1.028 |
+| slow_cold | 26 | 25.11 | 1.764 | +1.3 % | 3.72 | 1.069 |
 
-The systematic drift over the four corners is -2.7 % to +1.2 %, a spread of 3.9 %, against
-5.2 % in the first build. The core current rose by about 20 % in the retune (RS from l = 5.63
+The systematic drift over the four corners is -2.9 % to +1.3 %, a spread of 4.2 %, against
+5.2 % in the first build. The core current rose by about 20 % in the RF retune (RS from l = 5.63
 to 4.7 um), which moved the typical code from 18 to 29.
 
 With the comparator's offset near zero in the loop (see below), the search keeps the largest
-code at which V(va) is still above V(vb). At typical that difference is +0.55 mV at code 29 and
-about -1.0 mV at code 30 (DAC and replica alone, code held, from a scratch deck that is not
-kept), so the typical balance sits about a third of the way into its DAC step rather than at
-its middle.
+code at which V(va) is still above V(vb). At typical that difference is +0.55 mV at code 29
+(comparator_loop, code held), and replica_balance puts the balance at code 29.34, so the typical
+balance sits about a third of the way into its DAC step rather than at its middle.
 
 ## Calibration with mismatch
 
-From run E, eight samples a corner at the sign-off's fixed seeds.
+From run M, eight samples a corner at the sign-off's fixed seeds.
 
 | corner | codes | gm·RS deviation, range |
 |---|---|---|
-| typical | 27 to 31 | -3.1 to +3.1 % |
-| slow_hot | 28 to 33 | -5.1 to +1.1 % |
-| fast_cold | 25 to 30 | -2.9 to +3.2 % |
-| slow_cold | 23 to 28 | -3.0 to +4.6 % |
+| typical | 26 to 31 | -4.5 to +4.5 % |
+| slow_hot | 28 to 32 | -5.5 to +0.8 % |
+| fast_cold | 25 to 30 | -3.9 to +4.5 % |
+| slow_cold | 23 to 28 | -3.3 to +5.8 % |
 
-All 32 samples hold the specification's 15 %, the worst at -5.1 % (slow_hot). The split of the
-random part by block was measured on the first build's schematic and is not repeated here.
+All 32 samples hold the specification's 15 %, the worst at +5.8 % (slow_cold). In run E the
+same seeds gave -3.1 to +3.1 % at typical; the redrawn replica pair and the mirror's new source
+resistors change the devices and with them the order of the random draws, so these are not the
+same samples. The split of the random part by block was measured on the first build's schematic
+and is not repeated here.
 
 ## RF figures at the four corners
 
-From run E (extracted) and run S (schematic before drawing), after calibration.
+From run M (merged netlist) and run S (schematic before drawing), after calibration. The supply
+comes through a bond wire of 1 nH and 0.2 ohm from run M on.
 
 | figure | typical | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|
-| S21 minimum in band (dB), extracted | 13.45 | 13.09 | 12.80 | 13.53 |
-| S21 at 5 GHz (dB), extracted | 14.09 | 13.73 | 13.81 | 14.15 |
-| S11 maximum in band (dB), extracted | -11.74 | -11.79 | -11.81 | -12.31 |
-| S22 maximum in band (dB), extracted | -7.36 | -10.35 | -4.66 | -10.78 |
-| NF maximum in band (dB), extracted | 1.35 | 1.67 | 1.05 | 1.12 |
-| K minimum, 0.5 to 20 GHz, extracted | 3.50 | 3.66 | 3.44 | 3.83 |
-| mu minimum, 0.5 to 20 GHz, extracted | 1.020 | 1.020 | 1.019 | 1.020 |
-| 5 GHz tone gain, transient (dB), extracted | 14.06 | | | |
+| S21 minimum in band (dB), run M | 13.43 | 12.67 | 13.96 | 13.10 |
+| S21 at 5 GHz (dB), run M | 14.12 | 13.50 | 14.43 | 13.94 |
+| S11 maximum in band (dB), run M | -11.59 | -11.85 | -10.89 | -11.63 |
+| S22 maximum in band (dB), run M | -14.71 | -10.99 | -10.67 | -10.85 |
+| S12 maximum in band (dB), run M | -31.13 | -31.05 | -31.48 | -31.83 |
+| NF maximum in band (dB), run M | 1.42 | 1.73 | 1.11 | 1.16 |
+| NF at 5 GHz (dB), run M | 1.36 | 1.66 | 1.06 | 1.11 |
+| K minimum, 0.5 to 20 GHz, run M | 3.46 | 3.55 | 3.49 | 3.69 |
+| mu minimum, 0.5 to 20 GHz, run M | 1.045 | 1.041 | 1.050 | 1.039 |
+| 5 GHz tone gain, transient (dB), run M | 13.99 | | | |
 | S21 minimum in band (dB), schematic, run S | 13.42 | 13.26 | 13.07 | 13.62 |
 | S11 maximum in band (dB), schematic, run S | -12.80 | -12.43 | -12.59 | -13.16 |
 | NF maximum in band (dB), schematic, run S | 1.47 | 1.79 | 1.14 | 1.20 |
 
-Run S met the schematic targets that were set before drawing (S11 at most -10 dB and S21 at
-least 12.5 dB at every corner). The extracted core was then retuned (Ls, Lg, C1 and C2), and
-the design as it now stands is judged on its extraction. S22 is worst at fast_cold, where the
-bcs capacitors move the tank up, and no row holds it. mu's minimum is at 20 GHz, where both ports
-reflect almost all that they receive through the pads and C2.
+Lg (4.8 nH), Ls (0.74 nH with the route's 0.45 ohm), Ld (2.82 nH), Rdq (rppd l = 6.2 um), C1
+(13.4 um), C2 (11.5 um) and Rout (rppd l = 2 um, about 590 ohm) were tuned on the merged
+netlist with the bond wire in place. The issue's targets for that netlist, S11 at most -10 dB,
+S21 at least 12.5 dB and S22 at most -10 dB in band at every corner, hold with 0.89, 0.17 and
+0.67 dB to spare; S21 at slow_hot is the nearest. The gain peaks near 4.6 GHz, below the band,
+because the tank was pulled low to hold S22 at fast_cold, where the best-case MIM capacitors
+move the tank up. mu's minimum is at 20 GHz, where both ports reflect almost all that they
+receive through the pads and C2.
 
 ## Supply and the cascode bias
 
@@ -88,91 +104,102 @@ current and gm at 10 MHz. The drawn devices are renumbered by extraction, so the
 cannot be probed there, and 2·Id/gm overstates the overdrive in moderate inversion. M2's and
 MBC's margins are taken against M1's overdrive although they run at half its current density,
 so their printed margins are lower than their real ones. MBC's printed margin is the smallest,
-16 mV at fast_cold in run E.
+19 mV at fast_cold in run M.
+
+The bond wire and the 22 pF of on-chip decoupling ring near 1 GHz. Three more cmim cells of
+5.4 pF, each behind 19 ohm of rppd (about the square root of L over C for the bank), damp it.
 
 ## Comparator
 
-In the loop the comparator now decides within one ramp step of zero. `signoff sim
-signoff/carrier_lna.toml comparator_loop` (the comparator on the DAC and the replica pair at a
-held code, clocked through a kit buffer as in the loop, 0.25 mV a decision) gives
-loop_offset_mv of -0.01 at typical, +0.12 at fast_cold and -0.12 at slow_cold at code 27, and
-+0.15 at slow_hot at code 29. With a single 52 ohm resistor on inp instead, a scratch form of
-the same bench gave +2.0 to +3.5 mV (see the failures below).
+In the loop the comparator decides within one ramp step of zero. `make comparator_loop` (the
+comparator on the DAC and the replica pair at a held code, clocked through a kit buffer as in
+the loop, 0.25 mV a decision), run at commit a598490 with the Makefile's per-corner codes
+uncommitted, gives loop_offset_mv of +0.05 at typical (code 29), +0.09 at slow_hot (code 30),
++0.12 at fast_cold (code 27) and +0.08 at slow_cold (code 26), on the merged netlist. V(va) -
+V(vb) at those codes is +0.55, +1.34, +1.37 and +0.33 mV, positive as the search needs, and each
+code is the integer part of replica_balance's balance code in run M. With a single 52 ohm
+resistor on inp instead, a scratch form of the same bench gave +2.0 to +3.5 mV (see the failures
+below).
 
 The offset sigma from comparator_ramp on the extracted comparator, 30 samples at each corner
-(run C, `signoff run signoff/comparator.toml`), is 1.17 mV at typical, 1.30 mV at slow_hot,
-1.05 mV at fast_cold and 1.07 mV at slow_cold, against the specification's 3 mV. The largest
-sample offsets are -2.5 and +2.25 mV. Before the 2 kohm resistors, with 52 ohm on inp and 1 ns
-clock edges in the bench, the same row gave 0.69 to 0.93 mV. Which of the two changes (the
-narrow rppd's mismatch, which gives the two inputs unequal time constants for the kick, or the
-faster clock edges) adds the difference was not run apart. The plan's gm budget assumed
-1.5 mV.
-
+(run M, signoff/comparator.toml), is 1.17 mV at typical, 1.30 mV at slow_hot, 1.05 mV at
+fast_cold and 1.07 mV at slow_cold, against the specification's 3 mV. Before the 2 kohm
+resistors, with 52 ohm on inp and 1 ns clock edges in the bench, the same row gave 0.69 to
+0.93 mV. Which of the two changes (the narrow rppd's mismatch, which gives the two inputs unequal
+time constants for the kick, or the faster clock edges) adds the difference was not run apart.
+The plan's gm budget assumed 1.5 mV.
 
 ## Drawn blocks on their own
 
-Extracted, from `signoff sim signoff/lna_core.toml lna_mirror --corner typical,slow_hot,fast_cold,slow_cold`
-(562.5 uA into icore, the typical code 29, vcas at 1.05 V) and from
-`signoff run signoff/replica_pair.toml`.
+Extracted, from run M: signoff/lna_core.toml (the merged netlist, 562.5 uA into icore, the
+typical code 29, vcas at 1.05 V, M1's source through the amplifier's own Ls line) and
+signoff/replica_pair.toml (the current_dac schematic stepped through every code).
 
 | block | row | typical | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|---|
-| lna_core | M1 to MB current ratio at the typical code (5.82 to 6.18) | 5.918 | 5.909 | 5.908 | 5.853 |
-| replica_pair | code at which the pair balances with equal branch currents (1 to 62) | 30.98 | 28.59 | 33.97 | 21.66 |
+| lna_core | M1 to MB current ratio at the typical code (5.82 to 6.18) | 6.019 | 6.022 | 5.995 | 5.990 |
+| replica_pair | code at which the pair balances on the DAC's own copies (1 to 62) | 29.34 | 30.84 | 27.89 | 26.22 |
 
-The mirror ratio reads about 1.5 % under 6 mainly because the bench returns M1's source through
-the 1 ohm of Ls, about 3.4 mV at 3.3 mA, while MB's source is on vss.
+Each MB cell has a source resistor of twelve times the coil's DC resistance, so the ratio no
+longer hangs on Ls; it reads within 0.4 % of 6 at every corner, where the old bench, with MB's
+source on vss and M1's through 1 ohm, gave 5.85 to 5.92. M1's and MB's centroids coincide in the
+GDS (layout notes).
 
-The replica's balance code comes from ideal equal currents and the nominal 37.5 uA a code
-step, so it reads about two codes above the loop's, whose DAC copies deliver about 6 % more
-than nominal (a scratch DC check of the DAC at code 18, typical, gave 1.351 mA against
-1.275 mA).
+The replica's balance code now comes from the DAC's own replica copies at the corner, so it
+lands where the loop's search does: 29.34 against the searched 29 at typical, 30.84 against 30,
+27.89 against 27 and 26.22 against 26. The search keeps the largest code at which V(va) is still
+above V(vb), which is the integer part of the balance.
 
 ## Crossings
 
-From run X, in doc/crossings.md. Every crossing calibrates in eight cycles, and the codes span
-13 (ff, -40 C, 1.32 V, wcs passives, IREF 10 % high) to 55 (ss, 85 C, 1.08 V, bcs passives,
-IREF 10 % low), inside 1 to 62. The worst S21 is 12.50 dB (ff, 85 C, 1.08 V, bcs), the worst
-S11 -10.74 dB, the worst NF 1.58 dB, and every RF row of the specification holds. gm·RS at tt,
-27 C is -0.6 % at 1.08 V and -0.4 % at 1.32 V against the typical constant, 0.2 % apart, where
-the first build gave 3.3 % (R13). The hot crossings with bcs passives sit 6.4 to 6.6 % below
-the typical constant without mismatch, which leaves about 8 % for mismatch there (the worst
-sample in run E moved 2.5 % from its corner). The smallest printed headroom is at ff, 85 C,
-1.08 V: M1's margin is 0.05 V and MBC's 0.00 V against the overdrive estimate 2·Id/gm, which
-overstates the overdrive in moderate inversion. gm·RS there (-6.5 %) is close to that at ss,
-85 C (-6.4 %), where both margins are larger, so the loop shows no sign of either device leaving
-saturation.
-No crossing missed a row, so none is listed in signoff/pending.
+From run X (`make crossings` at commit a598490, with the crossings configuration's s22_band row
+and the table's S22 column added uncommitted; both are committed with the table), in
+doc/crossings.md, on the merged netlist. Every crossing calibrates in eight cycles, and the
+codes span 13 (ff, -40 C, 1.32 V, wcs passives, IREF 10 % high) to 55 (ss, 85 C, 1.08 V, bcs
+passives, IREF 10 % low), inside 1 to 62. The worst S21 is 13.05 dB, the worst S11 -10.52 dB
+and the worst S22 -11.48 dB, all three at ff, -40 C, 1.32 V, wcs passives, IREF 10 % low; the
+worst NF is 1.68 dB (ff, 85 C, 1.08 V, bcs). Every RF row of the specification and s22_band
+hold at every crossing. gm·RS at tt, 27 C is -0.7 % at 1.08 V and -0.4 % at 1.32 V against the
+typical constant, 0.3 % apart, where the first build gave 3.3 % (R13). The hot crossings with
+bcs passives sit 7.2 to 7.5 % below the typical constant without mismatch, which leaves about
+7.5 % for mismatch there; in run M no sample moved more than 4.5 % from its corner. The
+smallest printed headroom is at ff, 85 C, 1.08 V: M1's margin is 0.04 V and MBC's 0.00 V against
+the overdrive estimate 2·Id/gm, which overstates the overdrive in moderate inversion. gm·RS
+there (-7.2 %) is the same as at ss, 85 C (-7.2 %), where MBC's margin is 0.09 V, so the loop
+shows no sign of either device leaving saturation. No crossing missed a row, so none is listed
+in signoff/pending.
 
 ## Behavioural model
 
-The model bench was brought up with `signoff sim signoff/carrier_lna.toml model --corner
-typical,slow_hot,fast_cold,slow_cold` on the sources of e696444 (extracted core). At the codes
-29, 30, 27 and 26 the transistors give S21 at 5 GHz of 14.09, 13.73, 13.81 and 14.15 dB and the
-model 13.71, 13.35, 13.37 and 13.58 dB, so the model reads 0.38 to 0.57 dB low. Its input P1dB is
--16.9, -17.5, -15.7 and -17.3 dBm against the -22 dBm limit.
+The model bench runs in every sign-off of carrier_lna. In run M, at the codes 29, 30, 27 and 26,
+the transistors give S21 at 5 GHz of 14.12, 13.50, 14.43 and 13.94 dB, and the model reads
++0.04, -0.08, +0.19 and -0.04 dB from them. Its input P1dB is -16.5, -16.4, -16.4 and -17.3 dBm
+against the -22 dBm limit.
 
-- The core's parameters at typical are gm 26.3 mS, Cgs 137 fF, 74 fF from the gate to the
-  substrate, Rg 7.6 ohm, a channel delay of 8.2 ps (gm lags by 14.5 degrees at 5 GHz), gmb
-  5.4 mS and 264 fF from the source to the substrate (M1's source junction and the drawn source
-  route). gamma comes out between 0.65 and 0.74.
+- The core's parameters at typical in run M are gm 27.6 mS, Cgs 105 fF, 72 fF from the gate to
+  the substrate, Rg 9.3 ohm, a channel delay of 6.3 ps, gmb 5.5 mS and 213 fF from the source
+  to the substrate (M1's source junction and the drawn source route). gamma is 0.75. On run E's
+  finger-split netlist Cgs read 137 fF and Rg 7.6 ohm: the RF model's extra charge length below
+  three fingers is gone, and its gate resistance now scales with the drawn finger count.
 - The swing limit is taken where the core's current has fallen by 10 % as its drain is pulled
-  down: 0.31 V at typical, 0.87 V below the drain's bias. The drain sees 315 ohm at 5 GHz, so
-  the signal current is limited near 2.8 mA, under the 3.5 mA bias.
+  down: 0.31 V at typical, 0.87 V below the drain's bias. The drain sees 262 ohm at 5 GHz, so
+  the signal current is limited near 3.3 mA, under the 3.76 mA bias.
 - The model leaves out the input transistor's own gm compression. To see what that costs, the
   tone bench was run on the transistors at typical at four powers (`signoff sim
   signoff/carrier_lna.toml tone --corner typical --samples 0 --at
-  emf_tone=0.0356,0.0632,0.0893,0.1262` at e696444, extracted core): the gain, from the peak to
-  peak output over the last 2 ns of the 10 ns burst, is 14.04, 13.95, 13.76 and 13.03 dB at
-  -25, -20, -17 and -14 dBm, against 14.06 dB at -30 dBm. The transistors lose 1 dB near
-  -14 dBm, where the model puts P1dB at -16.9 dBm, so the drain-swing law reads about 3 dB
-  pessimistic at typical. Only typical was run.
-- Negative shunt parts of the fit are clipped to zero: the gate's top-plate shunt (a few fF) and
-  the drain's conductance, where the cascode's output reads -55 uS at 5 GHz.
-- With the tap capacitor fault applied to a copy of the sources (`signoff sim
-  signoff/carrier_lna.toml rf model --corner slow_hot` there), C1 falls from 351 to 242 fF, the
-  transistors' lowest S21 in band from 13.09 to 10.09 dB, the model's S21 at 5 GHz from 13.35 to
-  11.28 dB and its P1dB from -17.5 to -18.0 dBm; s21_band catches it.
+  emf_tone=0.0356,0.0632,0.0893,0.1262` at e696444, run E's finger-split netlist): the gain,
+  from the peak to peak output over the last 2 ns of the 10 ns burst, was 14.04, 13.95, 13.76
+  and 13.03 dB at -25, -20, -17 and -14 dBm, against 14.06 dB at -30 dBm. The transistors lost
+  1 dB near -14 dBm, where the model then put P1dB at -16.9 dBm, so the drain-swing law read
+  about 3 dB pessimistic at typical. Only typical was run, and not again on the merged netlist.
+- Negative shunt parts of the fit are clipped to zero: in run M at typical the gate's top-plate
+  shunt c_g is printed as exactly 0, which only the clip gives. On run E's netlist the drain's
+  conductance was clipped as well (-55 uS); in run M it reads +108 uS.
+- With the tap capacitor fault applied to a copy of the sources (C1 at 8 um instead of 13.4 um),
+  run M's fault run gives the transistors' lowest S21 in band as 10.95, 11.53, 9.94 and 11.84 dB
+  at typical, slow_hot, fast_cold and slow_cold, and s21_band catches it at typical and
+  fast_cold. The fault run simulates s21_band alone, so the model's figures with the fault were
+  not taken on the merged netlist.
 
 ## Search logic
 
@@ -180,22 +207,27 @@ The bench and the flow were run with `signoff sim` on copies of the configuratio
 bench entries were added (benches in Icarus 13 and OpenROAD-flow-scripts on ihp-sg13g2).
 sar_bench gives 0 failures on the design and 2025 with the bit order reversed. The flow gives
 3.45 ns of setup slack (slow corner, the outputs against their 95 ns output delay), 0.13 ns of
-hold slack (fast corner, register to register) and no routing violation, in about a minute. The
-logic is 52 cells after synthesis and 70 after the flow's repairs; the platform's power grid sets
-the core at 57 um, as the grid needs about 54 um.
+hold slack (fast corner, register to register) and no routing violation, in about a minute; run M
+prints the same three figures. The logic is 52 cells after synthesis and 70 after the flow's
+repairs; the platform's power grid sets the core at 57 um, as the grid needs about 54 um.
 
 ## Time of one run
 
-With the extracted core one cal run spends 83 s of CPU in the search transient at reltol 1e-4,
-against 31 s for the whole run on the first build's schematic, because Magic extracts every
-finger as its own device (about 600 MOS devices in all). The search's transient now runs at
-reltol 1e-3, which takes 41 s; the codes and gm·RS of the four corners and of eight samples
-each at typical and fast_cold came out identical to the last digit printed. Run E, still at
-1e-4, took 22 minutes on eight cores (144 CPU minutes).
+Run M took 19 min 43 s on eight cores with 120 CPU minutes, from an empty build/ (venv, layout,
+Magic's extraction and the merge included). The four configurations run side by side; carrier_lna
+is the longest, with 928 s of rows and 226 s of faults. The other three configurations share the
+cores with it for the first 9 minutes: a cal run takes 160 to 230 s then and 70 to 90 s alone.
+The tone bench at typical, which takes about 4 minutes, starts 680 s into carrier_lna's rows and
+ends them alone at 928 s, since the sign-off starts benches in the order of its rows. The
+search's transient runs at reltol 1e-3, the hold and the small-signal analyses at 1e-4; the tone
+stays at 1e-4 (see the failures). `.ci/run` on a clean clone of commit b624e27 with an empty
+HOME took 21 min 39 s on eight cores (135 CPU minutes), every configuration SIGNOFF PASS; it took
+30 min 20 s when the configurations ran one after another.
 
 ## Failures and their fixes
 
-The first build's failures come first, then those of the RF model, the layout and the loop.
+The first build's failures come first, then those of the RF model, the layout and the loop, and
+last those met in moving the sign-off onto the merged netlist.
 
 - **The search logic restarted in every analysis after the search.** d_cosim starts its
   co-simulator again at each new analysis, and Icarus can't run twice in one process, so the
@@ -231,7 +263,8 @@ The first build's failures come first, then those of the RF model, the layout an
   for 1.1 mV.
 - **mu sat within 0.1 % of 1 below the band.** At 0.5 GHz the tap network, Ld and the pads were
   almost lossless, so |S22| was close to 1 and mu close to 1/|S22|. A 2 kohm rppd from rfout to
-  ground gives the port some loss there and the pin a DC level, for 0.1 dB of S21.
+  ground gives the port some loss there and the pin a DC level, for 0.1 dB of S21. It is now
+  Rout, about 590 ohm (see the S22 failure below).
 - **Splitting M1 moved the input match.** Drawing M1 as twelve instances of four fingers adds
   diffusion at each instance's ends, which lowered the input resonance, and S11 rose to -7.9 dB
   at fast_cold. Ls went from 0.3 to 0.35 nH and the off-chip Lg from 5 to 4.7 nH, and the tank
@@ -289,3 +322,51 @@ The first build's failures come first, then those of the RF model, the layout an
   $isunknown({a, b}) even with every bit known, so the logic bench tests each output on its own.
 - **The flow's first floorplan was too small for the power grid.** A 37 um core stopped the flow
   with PDN-0185; the platform's grid needs about 54 um, so the core is 57 um square.
+- **The sign-off simulated each RF cell finger by finger.** Magic extracts every finger of an
+  rfnmos cell as a one-finger device, and the kit's RF model adds 40 nm of charge length below
+  three fingers and scales the gate resistance with ng, so each M1 cell carried about 36 % more
+  gate capacitance than as drawn. Lg, Ls and the tap had been tuned on that netlist (run E:
+  S11 at most -11.74 dB). With each cell restored as one instance (layout/merge_rf.py, the
+  merged netlist) and the old tuning, scratch runs of the rf bench's deck at the held codes 29,
+  30, 27 and 26 (rendered by `signoff sim signoff/carrier_lna.toml rf` and not kept), with the
+  bond wire already in, gave S11 of -7.57, -7.62, -7.50 and -7.84 dB and S22 of -6.33, -9.76,
+  -4.14 and -9.32 dB at typical, slow_hot, fast_cold and slow_cold. lna_core is now signed off
+  on the merged netlist in both configurations, and the amplifier was retuned on it (run M).
+- **S22 would not reach -10 dB at every corner with the tank and tap alone.** The best-case MIM
+  capacitors move the tank up at fast_cold and the worst-case ones down at slow_hot, and a tank
+  narrow enough for the tap to match it leaves one end of the band mismatched. Three recorded
+  attempts on the merged netlist, with scratch scripts that render the rf deck at a held code
+  (not kept): a grid of Ld, C1 and C2 gave at best -7.3 dB at the worst corner; a Nelder-Mead
+  search of the output alone (Ld, Rdq, C1, C2) gave -8.2 dB with S21 held at 13.1 dB; the same
+  search over every part with a shunt resistor Rout at rfout added gave -10.6 dB with S21 at
+  least 12.7 dB. Rout (rppd w = 1 um, l = 2 um, about 590 ohm, replacing the 2 kohm) lowers the
+  output's Q, at about 0.4 dB of gain; run M gives S22 at most -10.67 dB.
+- **The merge could not find MB once MB had a source resistor.** merge_rf.py first matched each
+  restored cell to the schematic by the names of its nets. With RSB, MB's source and MBC's
+  source are inner nets, and an inner net comes out of Magic's extraction under a name of its
+  own, so MB was reported missing. Inner nets now match any name, and which end of a cell is its
+  drain is decided by name where an end is a port, else by the models of the other devices on
+  each end; the merge stops if they can't tell the two apart.
+- **The bond wire rang with the decoupling.** Feeding vdd through 1 nH and 0.2 ohm onto 22 pF of
+  cmim made a resonance near 1 GHz with little loss. Three more 5.4 pF cmim cells, each behind
+  19 ohm of rppd, damp it.
+- **d_cosim stopped two mismatch samples with time reversals.** With the bond wire in, the
+  calibration at slow_hot, mismatch samples 3 and 6, stopped with d_cosim's "time reversal"
+  errors, which void the run. The clock's 1 ns edges were the trigger: reltol 1e-4 in the
+  search's transient cleared it at about 40 % more time, removing the damping or the bond wire
+  did not, and 2 ns edges in benches/frame.spice clear it at the old time. All 32 samples of
+  run M ran through.
+- **comparator_ramp could go on with an old decision.** A meas that fails leaves the vector
+  it names as it was, so a decision that could not be read kept the last one read. Each
+  decision now starts at -1 and the bench prints an ERROR line, which voids the run, when it
+  stays there. The number of decisions, a quotient of two times, is now rounded with
+  floor(x + 0.5), so that the loops run a whole count.
+- **The tone's transient was not kept at reltol 1e-3.** To shorten the run, the tone bench was
+  tried at reltol 1e-3: its gain at typical moved by 0.6 dB against 1e-4, so it stays at 1e-4.
+- **comparator_loop found no decision at slow_hot.** The bench held code 27 at every corner. With
+  the replica pair redrawn and its balance at code 30.84 at slow_hot, V(va) - V(vb) at code 27 was
+  6.0 mV, outside the ramp's 4 mV, and the bench stopped with its ERROR line. `make
+  comparator_loop` now runs each corner at the code that the search keeps there.
+- **layout/core.py stopped when no cell was named.** argparse checks a list default against
+  choices, so the script's default of all three cells failed as an invalid choice. The names
+  are now checked by the script, and no name draws all three.
