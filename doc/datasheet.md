@@ -87,7 +87,7 @@ Figures from the extracted core were simulated with comparator, lna_core and rep
 
 A row with mismatch samples shows the sample nearest its limit at each corner.
 
-Sign-off run at commit a598490-dirty: carrier_lna PASS, comparator PASS, lna_core PASS, replica_pair PASS.
+Sign-off run at commit d9e3446: carrier_lna PASS, comparator PASS, lna_core PASS, replica_pair PASS.
 
 <!-- figures: end -->
 

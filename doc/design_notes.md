@@ -9,18 +9,17 @@ layout. Since run M, lna_core's extraction is the merged netlist: Magic's extrac
 drawn RF cell made one instance again of its drawn width and finger count by layout/merge_rf.py
 (see the failures below for why). The runs are:
 
-- run M: `make signoff` at commit a598490, whose only uncommitted change was in
-  doc/datasheet.py, which no bench reads. Every configuration in signoff/, side by side, on
+- run M: `make signoff` at commit d9e3446, from an empty build/. Every configuration in signoff/, side by side, on
   the merged netlist: carrier_lna at each of the four corners without mismatch, then eight
   mismatch samples a corner for the calibration; comparator, lna_core and replica_pair on their
-  own extractions. All four ended SIGNOFF PASS, in 19 min 43 s on eight cores.
+  own extractions. All four ended SIGNOFF PASS, in 17 min 56 s on eight cores.
 - run S: `signoff sim signoff/carrier_lna.toml rf --corner typical,slow_hot,fast_cold,slow_cold`
   at commit a0f9b10, the schematic retuned on the RF model before any block was drawn.
 - run E: `signoff run signoff/carrier_lna.toml` at commit dee930f, on the first extraction, in
   which each RF cell was simulated finger by finger. Its figures stand only where a section or a
   failure below quotes it by name.
-- run X: `make crossings`, on the merged netlist; its table is generated into doc/crossings.md.
-- run P: `make compression` at commit a4d10aa, the model's whole power sweep at the four corners
+- run X: `make crossings` at commit d9e3446, on the merged netlist; its table is generated into doc/crossings.md.
+- run P: `make compression` at commit 4c94274, the model's whole power sweep at the four corners
   with its parameters from the merged netlist; its table is generated into doc/compression.md.
 
 ## Calibration over corners, without mismatch
@@ -113,8 +112,7 @@ The bond wire and the 22 pF of on-chip decoupling ring near 1 GHz. Three more cm
 
 In the loop the comparator decides within one ramp step of zero. `make comparator_loop` (the
 comparator on the DAC and the replica pair at a held code, clocked through a kit buffer as in
-the loop, 0.25 mV a decision), run at commit a598490 with the Makefile's per-corner codes
-uncommitted, gives loop_offset_mv of +0.05 at typical (code 29), +0.09 at slow_hot (code 30),
+the loop, 0.25 mV a decision), run at commit d9e3446, gives loop_offset_mv of +0.05 at typical (code 29), +0.09 at slow_hot (code 30),
 +0.12 at fast_cold (code 27) and +0.08 at slow_cold (code 26), on the merged netlist. V(va) -
 V(vb) at those codes is +0.55, +1.34, +1.37 and +0.33 mV, positive as the search needs, and each
 code is the integer part of replica_balance's balance code in run M. With a single 52 ohm
@@ -152,9 +150,7 @@ above V(vb), which is the integer part of the balance.
 
 ## Crossings
 
-From run X (`make crossings` at commit a598490, with the crossings configuration's s22_band row
-and the table's S22 column added uncommitted; both are committed with the table), in
-doc/crossings.md, on the merged netlist. Every crossing calibrates in eight cycles, and the
+From run X, in doc/crossings.md, on the merged netlist. Every crossing calibrates in eight cycles, and the
 codes span 13 (ff, -40 C, 1.32 V, wcs passives, IREF 10 % high) to 55 (ss, 85 C, 1.08 V, bcs
 passives, IREF 10 % low), inside 1 to 62. The worst S21 is 13.05 dB, the worst S11 -10.52 dB
 and the worst S22 -11.48 dB, all three at ff, -40 C, 1.32 V, wcs passives, IREF 10 % low; the
@@ -213,16 +209,14 @@ repairs; the platform's power grid sets the core at 57 um, as the grid needs abo
 
 ## Time of one run
 
-Run M took 19 min 43 s on eight cores with 120 CPU minutes, from an empty build/ (venv, layout,
-Magic's extraction and the merge included). The four configurations run side by side; carrier_lna
-is the longest, with 928 s of rows and 226 s of faults. The other three configurations share the
-cores with it for the first 9 minutes: a cal run takes 160 to 230 s then and 70 to 90 s alone.
-The tone bench at typical, which takes about 4 minutes, starts 680 s into carrier_lna's rows and
-ends them alone at 928 s, since the sign-off starts benches in the order of its rows. The
-search's transient runs at reltol 1e-3, the hold and the small-signal analyses at 1e-4; the tone
-stays at 1e-4 (see the failures). `.ci/run` on a clean clone of commit b624e27 with an empty
-HOME took 21 min 39 s on eight cores (135 CPU minutes), every configuration SIGNOFF PASS; it took
-30 min 20 s when the configurations ran one after another.
+Run M took 17 min 56 s on eight cores from an empty build/ (venv, layout, Magic's extraction
+and the merge included). The four configurations run side by side; carrier_lna is the longest,
+with 853 s of rows and 198 s of faults. The tone bench at typical, which takes about 4 minutes,
+starts about 630 s into carrier_lna's rows (read from the run folders' times) and ends them
+alone, since the sign-off starts benches in the order of its rows. The search's transient runs
+at reltol 1e-3, the hold and the small-signal analyses at 1e-4; the tone stays at 1e-4 (see the
+failures). `.ci/run` took 30 min 20 s on a clean clone when the configurations ran one after
+another.
 
 ## Failures and their fixes
 
