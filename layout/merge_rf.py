@@ -410,7 +410,7 @@ def restore(cell, netlist, wanted, ports, schematic):
             perimeter[net] += line.size(p) * 1e6
 
     model, gate, bulk, length = common.pop()
-    key = (model, gate, bulk, frozenset(outer(net, ports) for net in ends), round(cell.w, 4), round(cell.l, 4), len(cell.gates))
+    key = terminals(model, gate, bulk, ends, ports) + (round(cell.w, 4), round(cell.l, 4), len(cell.gates))
     if not wanted.get(key):
         raise MergeError(f"the {cell.place} ({model} w={cell.w:g}u ng={len(cell.gates)} on {' '.join(sorted(ends))} gate {gate}) "
                          "matches no rfmode=1 instance of the schematic")
@@ -431,6 +431,15 @@ def outer(net, ports):
     return net if net in ports else "*"
 
 
+def terminals(model, gate, bulk, ends, ports):
+    """A transistor by its model, gate, bulk and two ends, either way round, inner ends as '*'."""
+    return (model, gate, bulk, frozenset(outer(net, ports) for net in ends))
+
+
+def line_terminals(line, ports):
+    return terminals(line.model, line.nodes[1], line.nodes[3], (line.nodes[0], line.nodes[2]), ports)
+
+
 def attached(net, elements):
     return sorted({one.model for one in elements if net in one.nodes})
 
@@ -443,7 +452,7 @@ def oriented(instance, ends, ports, schematic, others):
         return drain, source
     first, second = sorted(ends)
     if drain in ports or source in ports:
-        known, other = (drain, source) if drain in ports else (source, drain)
+        known = drain if drain in ports else source
         unknown = second if first == known else first
         return (known, unknown) if known == drain else (unknown, known)
     neighbours = [one for one in schematic if one is not instance]
@@ -464,11 +473,9 @@ def expected(elements, models, ports):
         count = int(one.size("m", 1))
         w, l = round(one.size("w") * 1e6, 4), round(one.size("l") * 1e6, 4)
         if radio:
-            key = (one.model, one.nodes[1], one.nodes[3], frozenset(outer(net, ports) for net in (one.nodes[0], one.nodes[2])), w, l,
-                   int(one.size("ng", 1)))
-            wanted[key] += [one] * count
+            wanted[line_terminals(one, ports) + (w, l, int(one.size("ng", 1)))] += [one] * count
         else:
-            plain[one.model, one.nodes[1], one.nodes[3], frozenset(outer(net, ports) for net in (one.nodes[0], one.nodes[2]))] += w * count
+            plain[line_terminals(one, ports)] += w * count
     return wanted, plain
 
 
@@ -516,8 +523,7 @@ def merge(arguments):
     for one in fingers:
         line = netlist[one.line]
         if one.home == "plain" and line.values.get("rfmode") == "1":
-            key = (line.model, line.nodes[1], line.nodes[3], frozenset(outer(net, ports) for net in (line.nodes[0], line.nodes[2])))
-            spent[key] += line.size("w") * 1e6
+            spent[line_terminals(line, ports)] += line.size("w") * 1e6
             stripped += 1
     for key, width in spent.items():
         if width > plain[key] + 1e-6:
