@@ -14,7 +14,7 @@ MERGED := $(BUILD)/merged/lna_core.spice
 
 CROSSINGS := ff_hot_low,ss_hot_low,ff_cold_high,ss_cold_low,tt_1v08,tt_1v32,ss_hot_low_iref_low,ss_hot_low_iref_high,ff_cold_high_iref_low,ff_cold_high_iref_high
 
-.PHONY: all cosim layout merged venv test pytest signoff typical crossings comparator_loop compression datasheet clean
+.PHONY: all cosim layout merged venv test pytest signoff typical crossings comparator_loop compression temperature supply_code datasheet clean
 
 all: cosim layout merged
 
@@ -106,6 +106,20 @@ compression: all venv
 	git describe --always --dirty > $(BUILD)/compression.commit
 	$(WITH_VENV) signoff sim signoff/carrier_lna.toml model --corner typical,slow_hot,fast_cold,slow_cold --samples 0 --out $(BUILD)/compression
 	$(WITH_VENV) python3 benches/compression_table.py $(BUILD)/compression $(BUILD)/compression.commit > doc/compression.md
+
+# outside CI: gain and noise figure at -40, 27 and 85 C at typical process and supply, each after
+# its own search, recorded in doc/temperature.md with its plot
+temperature: all venv
+	git describe --always --dirty > $(BUILD)/temperature.commit
+	$(WITH_VENV) signoff sim benches/characterisation.toml rf --corner tt_cold,typical,tt_hot --samples 0 -j 2 --out $(BUILD)/temperature \
+	  || echo "temperature: signoff sim exited non-zero, see its log above"
+	$(WITH_VENV) python3 benches/characterisation_table.py temperature $(BUILD)/temperature $(BUILD)/temperature.commit doc/plots/temperature.png > doc/temperature.md
+
+# outside CI: supply current at every held code at typical, recorded in doc/supply_code.md with its plot
+supply_code: all venv
+	git describe --always --dirty > $(BUILD)/supply_code.commit
+	$(WITH_VENV) signoff sim benches/characterisation.toml supply_code --corner typical --samples 0 --out $(BUILD)/supply_code
+	$(WITH_VENV) python3 benches/characterisation_table.py supply_code $(BUILD)/supply_code $(BUILD)/supply_code.commit doc/plots/supply_code.png > doc/supply_code.md
 
 # outside CI: plots, Touchstone files and the figures table of doc/datasheet.md, from the
 # sign-off runs in build/signoff (make signoff) and the drawn leaves

@@ -6,11 +6,14 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from measure import MeasureError  # noqa: E402
 from measure.noise import db10, noise_factor  # noqa: E402
+from measure.tone import compression_point as drop_point, dbm, intercept_point, read_transient, tones  # noqa: E402
 
 FREQUENCY = 5e9
 OMEGA = 2 * np.pi * FREQUENCY
@@ -29,6 +32,26 @@ PASSIVES = {
 }
 GROUND = {"vss", "vdd", "0"}
 SWEEP_DBM = np.arange(-40.0, 0.5, 1.0)
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+# DC sweeps of the core for the large-signal law
+GATE_SPAN = 0.45  # V either side of M1's bias in the DC sweep and its fit
+KNEE_GATES = (0.0, 0.1, 0.2)  # V above M1's bias, one drain sweep each
+
+# tones through the transistors and the model: a burst from the held bias, the fundamental
+# over its last ten periods. The transistors' reference is at the sweep's lowest power, then
+# 1 dB steps from 1 dB below the model's P1dB until two points bracket their own.
+BURST = 4e-9
+PERIODS = 10
+TONE_STEPS = 8
+
+# two tones for the model's IIP3, each at this available power; the window holds whole
+# periods of both tones and of their third-order products
+TWO_TONES = (4.95e9, 5.05e9)
+TWO_TONE_DBM = -30.0
+TWO_TONE_WINDOW = 20e-9
+TWO_TONE_STOP = 24e-9
 
 
 class BenchError(Exception):
@@ -165,7 +188,8 @@ def amplifier(environment, folder):
 
 def blocks(environment, folder, bias):
     """y-parameters at 5 GHz of the core (s grounded) and of every passive, the core's
-    drain noise with the gate and drain shorted, and its drain current against drain voltage."""
+    drain noise with the gate and drain shorted, and its drain current against drain
+    voltage and against gate voltage."""
     instances = top_instances()
     lines = ["carrier-lna model bench: blocks at the held bias", head(environment)]
     lines.append(f".include {ROOT}/circuits/coils.spice")
@@ -212,8 +236,16 @@ def blocks(environment, folder, bias):
         "noise v(cd,cdd) vcg lin 1 5g 5g",
         "let id_noise = onoise_spectrum",
         "print id_noise",
-        f"dc vcd {bias['bias_d']:.6g} 0.05 -0.005",
-        "wrdata knee.txt -i(vcd)",
+    ]
+    for index, step in enumerate(KNEE_GATES):
+        control += [
+            f"alter vcg dc={bias['bias_g'] + step:.6g}",
+            f"dc vcd {bias['bias_d']:.6g} 0.02 -0.005",
+            f"wrdata knee{index}.txt -i(vcd)",
+        ]
+    control += [
+        f"dc vcg {bias['bias_g'] - GATE_SPAN:.6g} {bias['bias_g'] + GATE_SPAN:.6g} 0.005",
+        "wrdata gate.txt -i(vcd)",
         ".endc",
         ".end",
     ]
@@ -235,10 +267,14 @@ def blocks(environment, folder, bias):
         a, b = f"v{name}_a", f"v{name}_b"
         two_ports[name] = np.array([[y("a", a), y("b", a)], [y("a", b), y("b", b)]])
 
-    knee = np.loadtxt(folder / "knee.txt")
-    if knee.ndim != 2 or knee.shape[0] < 10:
-        raise BenchError("knee.txt: the drain sweep wrote no table")
-    return values, two_ports, knee[:, 0], knee[:, 1]
+    sweeps = {}
+    for name in [f"knee{index}" for index in range(len(KNEE_GATES))] + ["gate"]:
+        table = np.loadtxt(folder / f"{name}.txt")
+        if table.ndim != 2 or table.shape[0] < 10 or not np.all(np.isfinite(table)):
+            raise BenchError(f"{name}.txt: the DC sweep wrote no table")
+        order = np.argsort(table[:, 0])
+        sweeps[name] = (table[order, 0], table[order, 1])
+    return values, two_ports, sweeps
 
 
 # PARAMETERS
@@ -248,7 +284,71 @@ def series_of(y):
     return -y[0, 1], y[0, 0] + y[0, 1], y[1, 1] + y[0, 1]
 
 
-def parameters(values, two_ports, drain_voltage, drain_current, bias, temperature):
+def thermal_voltage(temperature):
+    return BOLTZMANN * (temperature + 273.15) / CHARGE
+
+
+def channel(voltage, i_spec, v_t, n_sub, theta1, theta2, phi_t):
+    """The model's law for M1's current against its gate voltage (carrier_lna_model.va)."""
+    f = 2 * n_sub * phi_t * np.logaddexp(0.0, (voltage - v_t) / (2 * n_sub * phi_t))
+    return i_spec * f * f / (1 + theta1 * f + theta2 * f * f)
+
+
+def fit_channel(gate_voltage, current, v_gs0, temperature):
+    """The channel law fitted to the core's DC current within GATE_SPAN of the bias, in
+    relative error with a floor so that the sub-threshold tail does not rule the fit."""
+    phi_t = thermal_voltage(temperature)
+    inside = np.abs(gate_voltage - v_gs0) <= GATE_SPAN + 1e-9
+    v, i = gate_voltage[inside], current[inside]
+    bias_current = float(np.interp(v_gs0, gate_voltage, current))
+    if v.size < 20 or v[0] > v_gs0 - 0.8 * GATE_SPAN or v[-1] < v_gs0 + 0.8 * GATE_SPAN:
+        raise BenchError("the gate sweep does not cover the fit's span around the bias")
+    if bias_current <= 0 or np.any(np.diff(i) <= 0):
+        raise BenchError("the core's current does not rise with its gate voltage over the sweep")
+    scale = i + 0.3 * bias_current
+
+    def residual(x):
+        return (channel(v, *x, phi_t) - i) / scale
+
+    start = [bias_current / 0.04, v_gs0 - 0.2, 1.5, 1.0, 1.0]
+    fit = least_squares(residual, start, bounds=([1e-6, -0.5, 0.5, 0.0, 0.0], [100.0, 1.5, 4.0, 100.0, 100.0]))
+    if not fit.success:
+        raise BenchError(f"the channel law did not fit the gate sweep: {fit.message}")
+    i_spec, v_t, n_sub, theta1, theta2 = fit.x
+    step = 1e-4
+    slope = (channel(v_gs0 + step, *fit.x, phi_t) - channel(v_gs0 - step, *fit.x, phi_t)) / (2 * step)
+    return {"i_spec": i_spec, "v_t": v_t, "n_sub": n_sub, "theta1": theta1, "theta2": theta2,
+            "gm_dc": slope, "channel_fit_rms": float(np.sqrt(np.mean(fit.fun ** 2)))}
+
+
+def knee_voltage(drain_voltage, current, v_d0):
+    """v of the clamp 1 - exp(-vd / v), fitted to the core's current against drain voltage
+    once the output conductance above the knee is divided out (the model has it in g_d)."""
+    if drain_voltage[0] > 0.1 or drain_voltage[-1] < v_d0 - 0.01:
+        raise BenchError("a drain sweep does not run from near 0 V to the drain's bias")
+    upper = drain_voltage >= 0.6 * v_d0
+    if np.count_nonzero(upper) < 5:
+        raise BenchError("a drain sweep has too few points above the knee")
+    slope, offset = np.polyfit(drain_voltage[upper], current[upper], 1)
+    ratio = current / (slope * drain_voltage + offset)
+    fit = least_squares(lambda x: 1 - np.exp(-drain_voltage / x[0]) - ratio, [0.1], bounds=([1e-3], [1.0]))
+    if not fit.success:
+        raise BenchError(f"the clamp did not fit a drain sweep: {fit.message}")
+    return float(fit.x[0]), float(offset + slope * v_d0), float(np.sqrt(np.mean(fit.fun ** 2)))
+
+
+def fit_knee(sweeps, v_d0):
+    """The clamp's knee at the bias and its growth with current, from the drain sweeps at
+    M1's bias and above it: v_k (i / i_bias)^k_slope."""
+    knees = [knee_voltage(*sweeps[f"knee{index}"], v_d0) for index in range(len(KNEE_GATES))]
+    knee, current, rms = (np.array(column) for column in zip(*knees))
+    if np.any(np.diff(current) <= 0):
+        raise BenchError("the core's current does not rise with the gate voltage of the drain sweeps")
+    k_slope = float(np.polyfit(np.log(current / current[0]), np.log(knee / knee[0]), 1)[0])
+    return {"v_k": float(knee[0]), "k_slope": min(max(k_slope, 0.0), 1.0), "knee_fit_rms": float(rms.max())}
+
+
+def parameters(values, two_ports, sweeps, bias, temperature):
     p = {}
     shunt = {"rfin": 0j, "g": 0j, "s": 0j, "d": 0j, "rfout": 0j}
 
@@ -308,44 +408,38 @@ def parameters(values, two_ports, drain_voltage, drain_current, bias, temperatur
     p["c_d"] = max(shunt["d"].imag / OMEGA, 0.0)
     p["g_d"] = max(shunt["d"].real, 0.0)
 
-    # swing limit: the drain voltage where the core's current has fallen by 10 %
-    bias_current = values["id_core"]
-    order = np.argsort(drain_voltage)
-    voltage, current = drain_voltage[order], drain_current[order]
-    below = np.nonzero(current < 0.9 * bias_current)[0]
-    if below.size == 0:
-        raise BenchError("the drain sweep never took the core's current 10 % below its bias")
-    knee = voltage[below[-1]]
-    p["v_knee"] = knee
-    p["i_d"] = bias_current
-    p["swing"] = bias["bias_d"] - knee
+    # large signal: M1's current against its gate voltage, and the drain's knee
+    p["v_gs0"] = bias["bias_g"]
+    p["v_d0"] = bias["bias_d"]
+    p.update(fit_channel(*sweeps["gate"], p["v_gs0"], temperature))
+    p.update(fit_knee(sweeps, p["v_d0"]))
     return p
-
-
-def drain_impedance(p):
-    """Impedance at the drain at 5 GHz with the tap into the 50 ohm port and its pad."""
-    w = OMEGA
-    port = 1 / (1 / Z0 + 1j * w * 50e-15)
-    out = 1 / (1 / port + 1j * w * p["c_out"] + 1 / p["r_out"] + 1 / (p["r_c2"] + 1 / (1j * w * p["c_2"])))
-    tap = p["r_c1"] + 1 / (1j * w * p["c_1"]) + out
-    tank = 1 / (1j * w * p["c_d"] + p["g_d"] + 1 / (p["r_ld"] + 1j * w * p["l_d"]) + 1 / p["r_dq"] + 1 / tap)
-    return tank
 
 
 # THE MODEL
 
-MODEL_KEYS = ("c_in", "c_dc", "r_dc", "c_g", "r_b", "r_g", "c_gs", "c_gb", "c_gd", "l_s", "r_ls", "c_s", "gm", "tau", "gmb", "gamma", "i_max",
+MODEL_KEYS = ("c_in", "c_dc", "r_dc", "c_g", "r_b", "r_g", "c_gs", "c_gb", "c_gd", "l_s", "r_ls", "c_s", "gm", "tau", "gmb", "gamma",
+              "i_spec", "v_t", "n_sub", "theta1", "theta2", "v_gs0", "gm_dc", "v_d0", "v_k", "k_slope",
               "c_d", "g_d", "l_d", "r_ld", "r_dq", "c_1", "r_c1", "c_2", "r_c2", "c_out", "r_out")
 
 
-def model_deck(p, osdi, control):
+def model_deck(p, osdi, control, second_tone=None):
+    """The model between the bench's ports; a second tone, (EMF, frequency), comes from a
+    source in series with port 1's."""
     values = " ".join(f"{key}={p[key]:.6g}" for key in MODEL_KEYS)
+    ports = (ROOT / "benches/ports.spice").read_text()
+    if second_tone:
+        source = "vs1 e1 0 "
+        if ports.count(source) != 1:
+            raise BenchError("benches/ports.spice has no single port 1 source 'vs1 e1 0'")
+        emf, frequency = second_tone
+        ports = ports.replace(source, "vs1 e1 e1b ") + f"vs1b e1b 0 dc 0 sin(0 {emf:.6g} {frequency:g} 0)\n"
     return "\n".join([
         "carrier-lna behavioural model between the bench's ports",
         f".temp {os.environ['SIGNOFF_TEMP']}",
         f".include {ROOT}/circuits/coils.spice",
         ".param emf_tone=0 f_tone=5g t_tone=0",
-        f".include {ROOT}/benches/ports.spice",
+        ports,
         "nlna rfin p2 lna",
         f".model lna carrier_lna_model {values}",
         ".control",
@@ -356,43 +450,126 @@ def model_deck(p, osdi, control):
     ]) + "\n"
 
 
+def emf_of(power):
+    """Peak EMF of a 50 ohm source that makes this available power in dBm."""
+    return 2 * np.sqrt(2 * Z0 * 1e-3 * 10 ** (power / 10))
+
+
+def output_of(path, frequencies, duration):
+    try:
+        time, voltage = read_transient(path, "v(p2)")
+        return tones(time, voltage, frequencies, duration)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+
+
 def run_model(p, osdi, folder):
     text = run_ngspice(model_deck(p, osdi, SMALL_SIGNAL), "model_ac", folder)
     values = printed(text, SMALL_SIGNAL_NAMES, "model_ac.sp")
 
-    # 5 GHz tone, 8 ns, 1 ps steps, one ngspice run a power; the last 2 ns (ten periods) give the fundamental
-    for index, power in enumerate(SWEEP_DBM):
-        emf = 2 * np.sqrt(2 * Z0 * 1e-3 * 10 ** (power / 10))
-        tone = f"""alter @vs1[sin] = [ 0 {emf:.6g} 5g 0 ]
-tran 1p 8n 0 1p
-set wr_singlescale
-wrdata tone{index}.txt v(p2)"""
-        run_ngspice(model_deck(p, osdi, tone), f"model_tone{index}", folder)
-
+    # a burst a power, as through the transistors
     rows = []
     for index, power in enumerate(SWEEP_DBM):
-        table = np.loadtxt(folder / f"tone{index}.txt")
-        if table.ndim != 2 or table.shape[0] < 1000 or table[-1, 0] < 7.99e-9:
-            raise BenchError(f"tone{index}.txt: the transient stopped short of 8 ns")
-        time, voltage = table[:, 0], table[:, 1]
-        window = time >= 6e-9
-        t, v = time[window], voltage[window]
-        phasor = 2 * np.trapezoid(v * np.exp(-2j * np.pi * FREQUENCY * t), t) / (t[-1] - t[0])
-        output = 10 * np.log10(abs(phasor) ** 2 / (2 * Z0) / 1e-3)
-        rows.append((power, output, output - power))
-    return values, np.array(rows)
+        tone = f"""alter @vs1[sin] = [ 0 {emf_of(power):.6g} {FREQUENCY:g} 0 ]
+tran 1p {BURST:g} 0 1p
+set wr_singlescale
+set wr_vecnames
+wrdata tone{index}.txt v(p2)"""
+        run_ngspice(model_deck(p, osdi, tone), f"model_tone{index}", folder)
+        (output,) = output_of(folder / f"tone{index}.txt", [FREQUENCY], PERIODS / FREQUENCY)
+        rows.append((power, dbm(output), dbm(output) - power))
+
+    # two tones, and the third-order products below and above them
+    low, high = TWO_TONES
+    emf = emf_of(TWO_TONE_DBM)
+    tone = f"""alter @vs1[sin] = [ 0 {emf:.6g} {low:g} 0 ]
+tran 1p {TWO_TONE_STOP:g} 0 1p
+set wr_singlescale
+set wr_vecnames
+wrdata two_tone.txt v(p2)"""
+    run_ngspice(model_deck(p, osdi, tone, second_tone=(emf, high)), "model_two_tone", folder)
+    products = [low, high, 2 * low - high, 2 * high - low]
+    power = [dbm(phasor) for phasor in output_of(folder / "two_tone.txt", products, TWO_TONE_WINDOW)]
+    iip3 = min(intercept_point(TWO_TONE_DBM, power[0], power[2]), intercept_point(TWO_TONE_DBM, power[1], power[3]))
+    return values, np.array(rows), iip3
 
 
 def compression_point(rows):
+    """Input P1dB of a sweep of (input dBm, output dBm, gain dB) rows, against the gain
+    at its lowest power."""
     gain = rows[:, 2]
-    drop = gain[0] - gain
     if gain[1] - gain[0] < -0.05:
-        raise BenchError("the model's gain at the lowest powers is not flat; the sweep starts too high")
-    past = np.nonzero(drop >= 1.0)[0]
-    if past.size == 0:
-        raise BenchError("the model's gain never fell by 1 dB over the sweep")
-    k = past[0]
-    return float(np.interp(1.0, [drop[k - 1], drop[k]], [rows[k - 1, 0], rows[k, 0]]))
+        raise BenchError("the gain at the lowest powers is not flat; the sweep starts too high")
+    try:
+        return drop_point(rows[:, 0], gain, gain[0])
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+
+
+# TRANSISTORS: TONE BURSTS AT THE HELD CODE
+
+BURST_CONTROL = """
+.csparam vsupply={{vdd}}
+.control
+optran 1 1 1 0 0 0
+alterparam hold=1
+alterparam held_code={code}
+alterparam emf_tone={emf:.6g}
+alterparam t_tone=0
+reset
+op
+let vhalf = vsupply/2
+let code_held = (v(code0) gt vhalf) + 2*(v(code1) gt vhalf) + 4*(v(code2) gt vhalf) + 8*(v(code3) gt vhalf) + 16*(v(code4) gt vhalf) + 32*(v(code5) gt vhalf)
+print code_held
+if code_held ne {code}
+  echo ERROR: the held code differs from the searched code
+end
+* Gear's damping at 5 GHz costs 0.1 dB of small-signal gain at this step, trap none
+option method=trap
+tran 1p {stop:g} 0 5p
+set wr_singlescale
+set wr_vecnames
+wrdata burst{index}.txt v(p2)
+.endc
+.end
+"""
+
+
+def transistor_burst(environment, folder, code, power, index):
+    """Gain of the transistors for one 5 GHz burst from the held bias."""
+    frame = inline(ROOT / "benches/frame.spice", CELLS).replace("$ROOT", str(ROOT))
+    control = BURST_CONTROL.format(code=int(code), emf=emf_of(power), stop=BURST, index=index)
+    deck = f"carrier-lna model bench: a {power:g} dBm tone through the transistors\n" + head(environment) + frame + control
+    text = run_ngspice(deck, f"burst{index}", folder)
+    printed(text, ["code_held"], f"burst{index}.sp")
+    (output,) = output_of(folder / f"burst{index}.txt", [FREQUENCY], PERIODS / FREQUENCY)
+    return dbm(output) - power
+
+
+def transistor_compression(environment, folder, code, start):
+    """The transistors' P1dB, from bursts at the sweep's lowest power and at 1 dB steps from
+    1 dB below start until two bursts bracket a drop of 1 dB, TONE_STEPS of them at the most."""
+    reference = transistor_burst(environment, folder, code, SWEEP_DBM[0], 0)
+    points = {float(SWEEP_DBM[0]): reference}
+    power = float(np.round(start)) - 1
+    direction = 0
+    for index in range(1, TONE_STEPS + 1):
+        points[power] = transistor_burst(environment, folder, code, power, index)
+        compressed = reference - points[power] >= 1.0
+        if direction == 0:
+            direction = -1 if compressed else 1
+        elif compressed == (direction == 1):
+            break
+        power += direction
+    else:
+        raise BenchError(f"{TONE_STEPS} bursts from {start:.1f} dBm did not bracket the transistors' P1dB")
+    powers = np.array(sorted(points))
+    gains = np.array([points[key] for key in powers])
+    rows = np.column_stack([powers, powers + gains, gains])
+    try:
+        return drop_point(powers, gains, reference), rows
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
 
 
 def main():
@@ -413,18 +590,18 @@ def main():
 
     try:
         transistors = amplifier(environment, folder)
-        values, two_ports, drain_voltage, drain_current = blocks(environment, folder, transistors)
-        p = parameters(values, two_ports, drain_voltage, drain_current, transistors, temperature)
-        z_drain = drain_impedance(p)
-        p["i_max"] = min(p["swing"] / abs(z_drain), p["i_d"])
-        small, rows = run_model(p, osdi, folder)
+        values, two_ports, sweeps = blocks(environment, folder, transistors)
+        p = parameters(values, two_ports, sweeps, transistors, temperature)
+        small, rows, iip3 = run_model(p, osdi, folder)
         p1db = compression_point(rows)
+        p1db_transistors, bursts = transistor_compression(environment, folder, transistors["code"], p1db)
     except BenchError as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
 
     header = "pin_dbm pout_dbm gain_db"
     np.savetxt(folder / "model_sweep.txt", rows, fmt="%.4f", header=header, comments="")
+    np.savetxt(folder / "transistor_sweep.txt", bursts, fmt="%.4f", header=header, comments="")
 
     s21_transistors = 20 * np.log10(abs(transistors["s21_re"] + 1j * transistors["s21_im"]))
     s21_model = 20 * np.log10(abs(small["s21_re"] + 1j * small["s21_im"]))
@@ -436,20 +613,25 @@ def main():
         "nf_transistors_db": db10(noise_factor(transistors["inoise_5g"])),
         "nf_model_db": db10(noise_factor(small["inoise_5g"])),
         "p1db_in_dbm": p1db,
+        "iip3_in_dbm": iip3,
+        "p1db_transistor_dbm": p1db_transistors,
+        "p1db_error_db": p1db - p1db_transistors,
         "gm_ms": p["gm"] * 1e3,
+        "gm_dc_ms": p["gm_dc"] * 1e3,
         "cgs_ff": p["c_gs"] * 1e15,
         "rg_ohm": p["r_g"],
         "gamma": p["gamma"],
-        "drain_swing_v": p["swing"],
-        "drain_impedance_ohm": abs(z_drain),
-        "i_max_ma": p["i_max"] * 1e3,
+        "v_t_v": p["v_t"],
+        "channel_fit_rms": p["channel_fit_rms"],
+        "v_k_mv": p["v_k"] * 1e3,
+        "knee_fit_rms": p["knee_fit_rms"],
         "c1_ff": p["c_1"] * 1e15,
         "c2_ff": p["c_2"] * 1e15,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     with (folder / "model_parameters.txt").open("w") as out:
-        for key in MODEL_KEYS + ("v_knee", "i_d", "swing"):
+        for key in MODEL_KEYS + ("channel_fit_rms", "knee_fit_rms"):
             out.write(f"{key} = {p[key]:.6g}\n")
     return 0
 

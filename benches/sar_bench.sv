@@ -3,18 +3,30 @@
 `timescale 1ns / 1ps
 
 // Replica pair and comparator in DAC code units. cmp is high while the code
-// under trial gives less current than the replica's target, and it settles a
-// fixed time after the code moves.
+// under trial gives less current than the replica's target.
 module sar_loop_model #(
-    parameter realtime SETTLE = 20.0
+    parameter int SEED = 29
 ) (
+    input  logic       clk,
+    input  logic       cal_en,
     input  logic [5:0] code,
     input  real        target,     // LSB units
     output logic       cmp
 );
 
-    always @(code, target)
-        cmp <= #(SETTLE) $isunknown(code) ? 1'bx : real'(code) < target;
+    integer seed = SEED;
+    wire    comparator_clock = ~clk & cal_en;
+
+    // Power up at the opposite of the first decision (code 32 against the
+    // first target), so a search that reads cmp too early gains nothing.
+    initial cmp = 1'b1;
+
+    // The comparator's clock is high while clk is low and cal_en is high, so
+    // the model decides on the code and target it sees at the falling edge of
+    // clk. The decision settles 1 to 30 ns later and is held until the next
+    // one, and the search takes it at the rising edge half a period on.
+    always @(posedge comparator_clock)
+        cmp <= #(1 + {$random(seed)} % 30) $isunknown(code) ? 1'bx : real'(code) < target;
 
 endmodule
 
@@ -42,6 +54,7 @@ module sar_bench;
 
     int     failures = 0;
     int     target_code = 0;
+    real    target_offsets [3] = '{0.05, 0.5, 0.95};
     int     edges = 0;               // rising edges since reset release
     integer seed = 17;
     logic   armed = 1'b0;
@@ -57,6 +70,8 @@ module sar_bench;
     );
 
     sar_loop_model loop (
+        .clk    (clk),
+        .cal_en (cal_en),
         .code   (code),
         .target (target),
         .cmp    (cmp_loop)
@@ -74,7 +89,7 @@ module sar_bench;
     // REPORTING
     task automatic fail(input string check, input string detail);
         failures++;
-        $display("FAIL %s, target %0d, %0t: %s", check, target_code, $realtime, detail);
+        $display("FAIL %s, target %0.2f, %0t: %s", check, target, $realtime, detail);
     endtask
 
     // Each output is tested on its own because Icarus (12 and 13) returns 1
@@ -101,9 +116,9 @@ module sar_bench;
 
     // EXPECTED STATE
     // The search truncates: it ends on the largest code whose current is below
-    // the target. Target T is placed half an LSB above code T, so the search
-    // must end on exactly T. After d decisions the top d bits are those of T
-    // and the next bit is under trial.
+    // the target. Every target lies a fraction of an LSB above code T, so the
+    // search must end on exactly T. After d decisions the top d bits are those
+    // of T and the next bit is under trial.
     function automatic logic [5:0] expected_code(input int final_code, input int rising_edges);
         int decisions;
         decisions = rising_edges - 2;
@@ -149,9 +164,9 @@ module sar_bench;
         #(5 + {$random(seed)} % 41);
     endtask
 
-    task automatic release_reset(input int final_code);
+    task automatic release_reset(input int final_code, input real offset = 0.5);
         target_code = final_code;
-        target = final_code + 0.5;
+        target = final_code + offset;
         between_edges();
         rst_n = 1'b1;
         edges = 0;
@@ -233,12 +248,13 @@ module sar_bench;
         repeat (2) @(posedge clk);
 
         // every target code
-        for (int code_index = 0; code_index < 64; code_index++) begin
-            release_reset(code_index);
-            run_to_edge(DONE_EDGE);
-            hold_with_cmp_toggling(FROZEN_CYCLES);
-            assert_reset();
-        end
+        for (int code_index = 0; code_index < 64; code_index++)
+            foreach (target_offsets[offset_index]) begin
+                release_reset(code_index, target_offsets[offset_index]);
+                run_to_edge(DONE_EDGE);
+                hold_with_cmp_toggling(FROZEN_CYCLES);
+                assert_reset();
+            end
 
         // reset during a search
         for (int abort_edge = 1; abort_edge <= DONE_EDGE + 1; abort_edge++) begin

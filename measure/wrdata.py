@@ -21,7 +21,7 @@ def parse_number(field, where):
     return value
 
 
-def read_table(path):
+def read_table(path, scale="frequency"):
     """Header names and rows of a file written by wrdata with wr_vecnames and
     wr_singlescale set: one scale column, then one column per real vector and
     two (real, imaginary) under a repeated name per complex vector."""
@@ -39,10 +39,10 @@ def read_table(path):
         raise MeasureError(f"{path}: empty file")
 
     names = lines[0].lower().split()
-    if not names or names[0] != "frequency":
-        raise MeasureError(f"{path}: header must start with 'frequency', found {lines[0].strip()!r}")
-    if "frequency" in names[1:]:
-        raise MeasureError(f"{path}: frequency column repeated, the file was written without wr_singlescale")
+    if not names or names[0] != scale:
+        raise MeasureError(f"{path}: header must start with '{scale}', found {lines[0].strip()!r}")
+    if scale in names[1:]:
+        raise MeasureError(f"{path}: {scale} column repeated, the file was written without wr_singlescale")
     if len(lines) < 2:
         raise MeasureError(f"{path}: no data rows")
 

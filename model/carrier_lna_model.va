@@ -31,7 +31,22 @@ module carrier_lna_model(rfin, rfout);
     parameter real gmb    = 0    from [0:inf);
     parameter real c_gd   = 0    from [0:inf);
     parameter real gamma  = 1    from [0:inf);
-    parameter real i_max  = 1m   from (0:inf);  // signal current at which the drain reaches its swing limit
+
+    // LARGE SIGNAL
+    // M1's current against its gate voltage, fitted to the core's DC sweep:
+    // I = i_spec f^2 / (1 + theta1 f + theta2 f^2), f = 2 n phi_t ln(1 + exp((v - v_t) / (2 n phi_t)))
+    parameter real i_spec = 0.1  from (0:inf);
+    parameter real v_t    = 0.45 from (-inf:inf);
+    parameter real n_sub  = 1.5  from (0:inf);
+    parameter real theta1 = 0    from [0:inf);
+    parameter real theta2 = 0    from [0:inf);
+    parameter real v_gs0  = 0.68 from (-inf:inf);  // M1's bias
+    parameter real gm_dc  = 30m  from (0:inf);     // slope of the fitted law at v_gs0
+    // the core's current against its drain voltage below the knee, 1 - exp(-v / v_k),
+    // with v_k growing as (i / i_bias)^k_slope
+    parameter real v_d0    = 1.17 from (0:inf);    // drain bias
+    parameter real v_k     = 0.1  from (0:inf);
+    parameter real k_slope = 0    from [0:1];
 
     // DRAIN TANK AND TAP
     parameter real c_d    = 0    from [0:inf);  // shunt at the drain
@@ -46,7 +61,28 @@ module carrier_lna_model(rfin, rfout);
     parameter real c_out  = 0    from [0:inf);  // shunt at rfout
     parameter real r_out  = 2k   from (0:inf);
 
-    real four_kt, v_gs;
+    real four_kt, v_gs, v_ch, i_bias, i_ch, v_knee, clamp;
+
+    analog function real softplus;
+        input x;
+        real x;
+        begin
+            // ln(1 + exp(x)) without overflow
+            if (x > 40)
+                softplus = x;
+            else
+                softplus = ln(1 + exp(x));
+        end
+    endfunction
+
+    analog function real channel;
+        input v, i_spec, v_t, n_sub, theta1, theta2, phi_t;
+        real v, i_spec, v_t, n_sub, theta1, theta2, phi_t, f;
+        begin
+            f = 2 * n_sub * phi_t * softplus((v - v_t) / (2 * n_sub * phi_t));
+            channel = i_spec * f * f / (1 + theta1 * f + theta2 * f * f);
+        end
+    endfunction
 
     analog begin
         four_kt = 4 * `P_K * $temperature;
@@ -65,10 +101,19 @@ module carrier_lna_model(rfin, rfout);
         V(coil_s) <+ l_s * ddt(I(coil_s)) + r_ls * I(coil_s);
         V(coil_s) <+ white_noise(four_kt * r_ls, "rls");
 
-        // drain current: gm * vgs, limited softly at i_max where the drain swing runs out
+        // drain current
+        // The DC law sets the shape, and its swing about the bias is scaled by gm over
+        // the law's own slope, so the small signal keeps the 5 GHz gm. The clamp scales
+        // the whole current once the drain nears its knee, and the bias current is taken
+        // out again, since the model carries signals only.
         I(gi, d) <+ c_gd * ddt(V(gi, d));
         v_gs = V(gi, s);
-        I(d, s) <+ i_max * tanh(gm * (v_gs - tau * ddt(v_gs)) / i_max) - gmb * V(s);
+        v_ch = v_gs - tau * ddt(v_gs);
+        i_bias = channel(v_gs0, i_spec, v_t, n_sub, theta1, theta2, $vt);
+        i_ch = i_bias + gm / gm_dc * (channel(v_gs0 + v_ch, i_spec, v_t, n_sub, theta1, theta2, $vt) - i_bias);
+        v_knee = v_k * pow(max(i_ch / i_bias, 0.05), k_slope);
+        clamp = (1 - limexp(-(v_d0 + V(d)) / v_knee)) / (1 - exp(-v_d0 / v_k));
+        I(d, s) <+ i_ch * clamp - i_bias - gmb * V(s);
         I(d, s) <+ white_noise(four_kt * gamma * gm, "channel");
 
         // drain tank, to the AC ground of the supply

@@ -9,8 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import model  # noqa: E402
 
 
-def soft_limiter_sweep(limit_dbm):
-    powers = np.arange(-40.0, 0.5, 1.0)
+def soft_limiter_sweep(limit_dbm, powers=None):
+    if powers is None:
+        powers = np.arange(-40.0, 0.5, 1.0)
     amplitude = 10 ** (powers / 20)
     limit = 10 ** (limit_dbm / 20)
     output = limit * np.tanh(amplitude / limit)
@@ -54,3 +55,104 @@ def test_inline_leaves_out_the_cells(tmp_path):
     text = model.inline(tmp_path / "top.spice", model.CELLS)
     assert "lna_core" not in text
     assert ".subckt coil a b" in text and "x1 a b coil" in text
+
+
+# LARGE-SIGNAL FITS
+
+def test_channel_fit_recovers_the_law_and_its_slope():
+    truth = dict(i_spec=0.1, v_t=0.49, n_sub=1.9, theta1=0.3, theta2=2.2)
+    phi_t = model.thermal_voltage(27.0)
+    v_gs0 = 0.68
+    voltage = np.arange(v_gs0 - 0.5, v_gs0 + 0.5, 0.005)
+    current = model.channel(voltage, *truth.values(), phi_t)
+    fit = model.fit_channel(voltage, current, v_gs0, 27.0)
+    slope = (model.channel(v_gs0 + 1e-4, *truth.values(), phi_t) - model.channel(v_gs0 - 1e-4, *truth.values(), phi_t)) / 2e-4
+    assert fit["gm_dc"] == pytest.approx(slope, rel=1e-3)
+    assert fit["channel_fit_rms"] < 1e-3
+    law = [fit[key] for key in ("i_spec", "v_t", "n_sub", "theta1", "theta2")]
+    assert model.channel(v_gs0 + 0.3, *law, phi_t) == pytest.approx(model.channel(v_gs0 + 0.3, *truth.values(), phi_t), rel=1e-3)
+
+
+def test_channel_fit_needs_a_rising_current_around_the_bias():
+    voltage = np.arange(0.2, 1.2, 0.005)
+    with pytest.raises(model.BenchError):
+        model.fit_channel(voltage, 1e-3 - 1e-4 * voltage, 0.68, 27.0)
+    with pytest.raises(model.BenchError):
+        model.fit_channel(voltage[voltage < 0.9], np.exp(voltage[voltage < 0.9]), 0.68, 27.0)
+
+
+def knee_family(v_k, k_slope, v_d0=1.17, output=1e-4):
+    voltage = np.arange(0.02, v_d0 + 1e-9, 0.005)
+    sweeps, base = {}, 3.7e-3
+    for index, step in enumerate(model.KNEE_GATES):
+        current = base * (1 + 6 * step)
+        knee = v_k * (current / base) ** k_slope
+        sweeps[f"knee{index}"] = (voltage, (current + output * (voltage - v_d0)) * (1 - np.exp(-voltage / knee)))
+    return sweeps
+
+
+def test_knee_fit_recovers_the_clamp_and_its_growth():
+    fit = model.fit_knee(knee_family(0.11, 0.25), 1.17)
+    assert fit["v_k"] == pytest.approx(0.11, rel=0.02)
+    assert fit["k_slope"] == pytest.approx(0.25, abs=0.02)
+    flat = model.fit_knee(knee_family(0.08, 0.0), 1.17)
+    assert flat["v_k"] == pytest.approx(0.08, rel=0.02) and flat["k_slope"] == pytest.approx(0.0, abs=0.02)
+
+
+def test_knee_fit_needs_a_sweep_from_near_zero():
+    sweeps = knee_family(0.11, 0.25)
+    voltage, current = sweeps["knee1"]
+    sweeps["knee1"] = (voltage[voltage > 0.3], current[voltage > 0.3])
+    with pytest.raises(model.BenchError):
+        model.fit_knee(sweeps, 1.17)
+
+
+# SOURCES
+
+def test_emf_of_an_available_power():
+    assert model.emf_of(-30.0) == pytest.approx(20e-3, rel=1e-3)
+    assert model.emf_of(-30.0 + 20 * np.log10(2)) / model.emf_of(-30.0) == pytest.approx(2.0, rel=1e-6)
+
+
+def test_second_tone_sits_in_series_with_port_one(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    p = {key: 1.0 for key in model.MODEL_KEYS}
+    deck = model.model_deck(p, "lna.osdi", "op", second_tone=(0.02, 5.05e9))
+    assert "vs1 e1 e1b " in deck and "vs1b e1b 0 dc 0 sin(0 0.02 5.05e+09 0)" in deck
+    assert "vs1 e1 0 " not in deck
+    assert "vs1b" not in model.model_deck(p, "lna.osdi", "op")
+
+
+# BRACKETING THE TRANSISTORS' P1DB
+
+LIMIT_DBM = -10.0
+
+
+def fake_bursts(monkeypatch):
+    """Bursts through a soft limiter, and the powers asked for."""
+    asked = []
+
+    def burst(environment, folder, code, power, index):
+        asked.append(power)
+        return 14.0 + soft_limiter_sweep(LIMIT_DBM, np.array([power]))[0, 2]
+
+    monkeypatch.setattr(model, "transistor_burst", burst)
+    return asked
+
+
+@pytest.mark.parametrize("start", [-18.0, -13.6, -10.2])
+def test_bursts_bracket_the_point_from_either_side(monkeypatch, start):
+    fine = soft_limiter_sweep(LIMIT_DBM, np.arange(-40.0, 0.0, 0.01))
+    expected = model.compression_point(fine)
+    asked = fake_bursts(monkeypatch)
+    found, rows = model.transistor_compression({}, None, 29, start)
+    assert found == pytest.approx(expected, abs=0.1)
+    assert asked[0] == model.SWEEP_DBM[0]
+    assert len(asked) <= model.TONE_STEPS + 1
+    assert np.all(np.diff(rows[:, 0]) > 0)
+
+
+def test_bursts_that_never_bracket_fail(monkeypatch):
+    fake_bursts(monkeypatch)
+    with pytest.raises(model.BenchError):
+        model.transistor_compression({}, None, 29, -30.0)
