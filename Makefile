@@ -101,7 +101,8 @@ comparator_loop: all venv
 	@$(call side_by_side,$(LOOP_CODES),$(WITH_VENV) signoff sim benches/crossings.toml comparator_loop \
 	  --corner $${name%%:*} --at code=$${name##*:} --samples 0 --out $(BUILD)/comparator_loop/$${name%%:*})
 
-# outside CI: the model's whole power sweep at the four corners, recorded in doc/compression.md
+# outside CI: the model bench at the four corners, the model's whole power sweep beside the
+# transistors' tone bursts, recorded in doc/compression.md
 compression: all venv
 	git describe --always --dirty > $(BUILD)/compression.commit
 	$(WITH_VENV) signoff sim signoff/carrier_lna.toml model --corner typical,slow_hot,fast_cold,slow_cold --samples 0 --out $(BUILD)/compression

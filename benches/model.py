@@ -288,10 +288,10 @@ def thermal_voltage(temperature):
     return BOLTZMANN * (temperature + 273.15) / CHARGE
 
 
-def channel(voltage, i_spec, v_t, n_sub, theta1, theta2, phi_t):
+def channel(voltage, i_spec, v_t, n_sub, theta, phi_t):
     """The model's law for M1's current against its gate voltage (carrier_lna_model.va)."""
     f = 2 * n_sub * phi_t * np.logaddexp(0.0, (voltage - v_t) / (2 * n_sub * phi_t))
-    return i_spec * f * f / (1 + theta1 * f + theta2 * f * f)
+    return i_spec * f * f / (1 + theta * f * f)
 
 
 def fit_channel(gate_voltage, current, v_gs0, temperature):
@@ -310,14 +310,14 @@ def fit_channel(gate_voltage, current, v_gs0, temperature):
     def residual(x):
         return (channel(v, *x, phi_t) - i) / scale
 
-    start = [bias_current / 0.04, v_gs0 - 0.2, 1.5, 1.0, 1.0]
-    fit = least_squares(residual, start, bounds=([1e-6, -0.5, 0.5, 0.0, 0.0], [100.0, 1.5, 4.0, 100.0, 100.0]))
+    start = [bias_current / 0.04, v_gs0 - 0.2, 1.5, 1.0]
+    fit = least_squares(residual, start, bounds=([1e-6, -0.5, 0.5, 0.0], [100.0, 1.5, 4.0, 100.0]))
     if not fit.success:
         raise BenchError(f"the channel law did not fit the gate sweep: {fit.message}")
-    i_spec, v_t, n_sub, theta1, theta2 = fit.x
+    i_spec, v_t, n_sub, theta = fit.x
     step = 1e-4
     slope = (channel(v_gs0 + step, *fit.x, phi_t) - channel(v_gs0 - step, *fit.x, phi_t)) / (2 * step)
-    return {"i_spec": i_spec, "v_t": v_t, "n_sub": n_sub, "theta1": theta1, "theta2": theta2,
+    return {"i_spec": i_spec, "v_t": v_t, "n_sub": n_sub, "theta": theta,
             "gm_dc": slope, "channel_fit_rms": float(np.sqrt(np.mean(fit.fun ** 2)))}
 
 
@@ -419,7 +419,7 @@ def parameters(values, two_ports, sweeps, bias, temperature):
 # THE MODEL
 
 MODEL_KEYS = ("c_in", "c_dc", "r_dc", "c_g", "r_b", "r_g", "c_gs", "c_gb", "c_gd", "l_s", "r_ls", "c_s", "gm", "tau", "gmb", "gamma",
-              "i_spec", "v_t", "n_sub", "theta1", "theta2", "v_gs0", "gm_dc", "v_d0", "v_k", "k_slope",
+              "i_spec", "v_t", "n_sub", "theta", "v_gs0", "gm_dc", "v_d0", "v_k", "k_slope",
               "c_d", "g_d", "l_d", "r_ld", "r_dq", "c_1", "r_c1", "c_2", "r_c2", "c_out", "r_out")
 
 

@@ -8,7 +8,8 @@ A second reading of the plan against the specification added row S1. Nothing was
 either review, so the numbers in rows R1 to R11 and S1 are hand estimates that the benches then
 measure. Rows R12 to R16 come from a later review of the first build, which read the netlists,
 benches and notes and ran short simulations to show each case. Rows R17 to R23 come from a review
-of the drawn core, which did the same on its extraction.
+of the drawn core, which did the same on its extraction, and row R23m gathers its lesser findings.
+The runs named in the last column are those of the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -200,22 +201,43 @@ of the drawn core, which did the same on its extraction.
      - The model's drain current is limited by a symmetric tanh at the knee current, so its
        P1dB is the knee drive less 2.9 dB, and M1's own compression is left out.
      - serious
-     - Not mended yet: a one-sided drain clamp and M1's gm nonlinearity, with a transistor
-       compression bench at every corner.
-     - open
+     - The drain current follows M1's own law, fitted to a DC sweep of the core's current
+       against its gate voltage at the held code and scaled to the 5 GHz gm at the bias. A
+       one-sided clamp, 1 - exp(-vd/v_k), takes the whole current down as the drain nears its
+       knee, with v_k fitted to drain sweeps at the bias and 0.1 and 0.2 V above it and
+       growing with the current. The model bench also sends 4 ns bursts of a 5 GHz tone through
+       the transistors at the held code around their P1dB, takes the fundamental by DFT over
+       the last ten periods, and row model_p1db_error holds the model within 1 dB of them.
+       The model prints IIP3 from two tones.
+     - run N: model_p1db_error at every corner (+0.18 to +0.78 dB), input_p1db (-13.8 to
+       -13.5 dBm), iip3_in_dbm printed (-1.9 to 0.0 dBm); run P (doc/compression.md);
+       tests/test_measure_tone.py and tests/test_model_bench.py
    * - R22
      - The logic bench's loop model answers 20 ns after the code moves, before the falling edge
        at which the real comparator decides, so a search that samples cmp on the falling edge
        still passes.
      - moderate
-     - Not mended yet: the loop model decides at the falling edge with a seeded settling time.
-     - open
+     - The loop model decides at the falling edge of clk while cal_en is high, as the
+       comparator's gated clock does, and settles cmp a seeded 1 to 30 ns later, holding it
+       until the next decision. Targets sit 0.05, 0.5 and 0.95 LSB above every code. A search
+       that registers cmp on the falling edge is kept as a planted fault.
+     - run N: sar_logic_bench (0 failures); the planted fault
+       tests/faults/sar_samples_falling_edge.patch, which sar_logic_bench catches in CI
    * - R23
      - The output is sold as 50 ohm with an in-band S22 of -4.7 dB at fast_cold, and no row or
        datasheet line showed S22.
      - moderate
      - The tank and the tap were retuned for S22 at every corner, with a 590 ohm rppd at rfout
        lowering the output Q, and row s22_band holds S22 at most -10 dB in band at every
-       corner.
+       corner. The datasheet shows S22 and S12 in band at every corner, in a table and a plot
+       of the band.
      - run M: s22_band at every corner (at most -10.67 dB); run X: at every crossing (at most
-       -11.48 dB)
+       -11.48 dB); run N: the datasheet's in-band table and plot (S12 at most -31.05 dB)
+   * - R23m
+     - Lesser findings of the same reading: the datasheet lacked IIP3, gain and noise figure
+       over temperature, supply current against code, absolute maximum ratings and a plain
+       statement that rfin has no ESD device, and doc/compression.md named a dirty tree.
+     - minor
+     - The datasheet has each of them, every figure naming its run. doc/compression.md is
+       generated from a clean commit.
+     - doc/datasheet.md from run N, with the curves of runs T and C; run P

@@ -34,12 +34,11 @@ module carrier_lna_model(rfin, rfout);
 
     // LARGE SIGNAL
     // M1's current against its gate voltage, fitted to the core's DC sweep:
-    // I = i_spec f^2 / (1 + theta1 f + theta2 f^2), f = 2 n phi_t ln(1 + exp((v - v_t) / (2 n phi_t)))
+    // I = i_spec f^2 / (1 + theta f^2), f = 2 n phi_t ln(1 + exp((v - v_t) / (2 n phi_t)))
     parameter real i_spec = 0.1  from (0:inf);
     parameter real v_t    = 0.45 from (-inf:inf);
     parameter real n_sub  = 1.5  from (0:inf);
-    parameter real theta1 = 0    from [0:inf);
-    parameter real theta2 = 0    from [0:inf);
+    parameter real theta  = 0    from [0:inf);
     parameter real v_gs0  = 0.68 from (-inf:inf);  // M1's bias
     parameter real gm_dc  = 30m  from (0:inf);     // slope of the fitted law at v_gs0
     // the core's current against its drain voltage below the knee, 1 - exp(-v / v_k),
@@ -76,11 +75,11 @@ module carrier_lna_model(rfin, rfout);
     endfunction
 
     analog function real channel;
-        input v, i_spec, v_t, n_sub, theta1, theta2, phi_t;
-        real v, i_spec, v_t, n_sub, theta1, theta2, phi_t, f;
+        input v, i_spec, v_t, n_sub, theta, phi_t;
+        real v, i_spec, v_t, n_sub, theta, phi_t, f;
         begin
             f = 2 * n_sub * phi_t * softplus((v - v_t) / (2 * n_sub * phi_t));
-            channel = i_spec * f * f / (1 + theta1 * f + theta2 * f * f);
+            channel = i_spec * f * f / (1 + theta * f * f);
         end
     endfunction
 
@@ -109,8 +108,8 @@ module carrier_lna_model(rfin, rfout);
         I(gi, d) <+ c_gd * ddt(V(gi, d));
         v_gs = V(gi, s);
         v_ch = v_gs - tau * ddt(v_gs);
-        i_bias = channel(v_gs0, i_spec, v_t, n_sub, theta1, theta2, $vt);
-        i_ch = i_bias + gm / gm_dc * (channel(v_gs0 + v_ch, i_spec, v_t, n_sub, theta1, theta2, $vt) - i_bias);
+        i_bias = channel(v_gs0, i_spec, v_t, n_sub, theta, $vt);
+        i_ch = i_bias + gm / gm_dc * (channel(v_gs0 + v_ch, i_spec, v_t, n_sub, theta, $vt) - i_bias);
         v_knee = v_k * pow(max(i_ch / i_bias, 0.05), k_slope);
         clamp = (1 - limexp(-(v_d0 + V(d)) / v_knee)) / (1 - exp(-v_d0 / v_k));
         I(d, s) <+ i_ch * clamp - i_bias - gmb * V(s);

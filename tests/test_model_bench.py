@@ -60,7 +60,7 @@ def test_inline_leaves_out_the_cells(tmp_path):
 # LARGE-SIGNAL FITS
 
 def test_channel_fit_recovers_the_law_and_its_slope():
-    truth = dict(i_spec=0.1, v_t=0.49, n_sub=1.9, theta1=0.3, theta2=2.2)
+    truth = dict(i_spec=0.1, v_t=0.49, n_sub=1.9, theta=2.2)
     phi_t = model.thermal_voltage(27.0)
     v_gs0 = 0.68
     voltage = np.arange(v_gs0 - 0.5, v_gs0 + 0.5, 0.005)
@@ -69,7 +69,7 @@ def test_channel_fit_recovers_the_law_and_its_slope():
     slope = (model.channel(v_gs0 + 1e-4, *truth.values(), phi_t) - model.channel(v_gs0 - 1e-4, *truth.values(), phi_t)) / 2e-4
     assert fit["gm_dc"] == pytest.approx(slope, rel=1e-3)
     assert fit["channel_fit_rms"] < 1e-3
-    law = [fit[key] for key in ("i_spec", "v_t", "n_sub", "theta1", "theta2")]
+    law = [fit[key] for key in ("i_spec", "v_t", "n_sub", "theta")]
     assert model.channel(v_gs0 + 0.3, *law, phi_t) == pytest.approx(model.channel(v_gs0 + 0.3, *truth.values(), phi_t), rel=1e-3)
 
 

@@ -26,8 +26,8 @@ with an rppd resistor RS in the wide side) sits at its constant-gm point. The co
 
 ## Results
 
-All figures are after calibration, from run M of doc/design_notes.md: `make signoff` at commit
-d9e3446, every configuration SIGNOFF PASS. lna_core is simulated from Magic's extraction with
+All figures are after calibration, from run N of doc/design_notes.md: `make signoff` at commit
+COMMIT_N, every configuration SIGNOFF PASS. lna_core is simulated from Magic's extraction with
 each drawn RF cell restored as one instance (layout/merge_rf.py), replica_pair and the
 comparator from their extraction, and current_dac as a schematic. Each corner is run without
 mismatch, and the calibration again with eight mismatch samples a corner. The supply comes in
@@ -47,7 +47,11 @@ through a bond wire of 1 nH and 0.2 ohm.
 | gm·RS against typical, 8 mismatch samples | within 15 % | -4.5 to +4.5 % | -5.5 to +0.8 % | -3.9 to +4.5 % | -3.3 to +5.8 % |
 | supply power (mW) | at most 10 at typical | 5.16 | 4.36 | 5.94 | 3.72 |
 | 5 GHz tone gain, transient (dB) | at least 11 at typical | 13.99 | | | |
-| input P1dB at 5 GHz, model (dBm) | at least -22 | -16.5 | -16.4 | -16.4 | -17.3 |
+| S12, highest in band (dB) | | -31.13 | -31.05 | -31.48 | -31.83 |
+| input P1dB at 5 GHz, model (dBm) | at least -22 | -13.5 | -13.6 | -13.6 | -13.8 |
+| input P1dB at 5 GHz, transistors in 4 ns bursts (dBm) | | -14.0 | -14.3 | -13.8 | -14.6 |
+| model P1dB minus the transistors' (dB) | within 1 (own row) | +0.43 | +0.70 | +0.18 | +0.78 |
+| input IP3 at 5 GHz, model, two tones (dBm) | | -0.4 | -1.3 | 0.0 | -1.9 |
 | model S21 minus transistors' at 5 GHz (dB) | within 1 | +0.04 | -0.08 | +0.19 | -0.04 |
 
 The search logic passes its Icarus bench with no failure, and the kit's OpenROAD flow routes it
@@ -56,11 +60,12 @@ fast corners with a 5 % derate. doc/datasheet.md holds every row with its curves
 
 The comparator's offset sigma, the drawn-block rows and the crossings of process, supply,
 temperature, passives and IREF are in doc/design_notes.md and doc/crossings.md; every row and
-s22_band hold at every crossing (run X). Input P1dB comes from the behavioural model; a
-transient tone sweep on the transistors at typical, on the earlier finger-split extraction, lost
-1 dB near -14 dBm, about 3 dB above the model's figure then (design notes, Behavioural model). Only
-the two kit-rule items remain in signoff/pending, and doc/design_review.rst holds the review of
-the plan and of the first build.
+s22_band hold at every crossing (run X). Input P1dB comes from the behavioural model, whose
+compression follows M1's own DC law and the drain's knee, both fitted at each corner. The model
+bench also drives the transistors in 4 ns tone bursts at the held code, and the model loses its
+1 dB 0.2 to 0.8 dB after them (row model_p1db_error holds it within 1 dB). Only the two kit-rule
+items remain in signoff/pending, and doc/design_review.rst holds the review of the plan, of the
+first build and of the drawn core.
 
 ## Blocks
 
@@ -74,12 +79,12 @@ the plan and of the first build.
 | circuits/carrier_lna.spice | the level above: Cdc, Ls, Ld, Rdq, C1, C2, Rout, the cascode bias stack, damped decoupling |
 | circuits/coils.spice | lumped coil model: series L and R for Q at 5 GHz, shunt C for self-resonance |
 | rtl/sar_search.sv | reset synchroniser and successive-approximation search |
-| model/carrier_lna_model.va | Verilog-A model of the calibrated amplifier: input match, gm into the tank and tap, noise, compression at the drain's swing limit |
+| model/carrier_lna_model.va | Verilog-A model of the calibrated amplifier: input match, gm into the tank and tap, noise, compression by M1's DC law and a one-sided clamp at the drain's knee |
 | flow/ | the search logic through OpenROAD-flow-scripts on ihp-sg13g2, timed at the slow and fast corners with a 5 % derate |
 | layout/ | the klayout.db script that draws lna_core, replica_pair and the comparator, its notes, the LU.b measure, and merge_rf.py, which restores lna_core's RF cells in Magic's extraction |
-| benches/ | cal, rf and tone decks, the rf bench's post (figures and a Touchstone file), comparator_ramp (the comparator alone), comparator_loop (the comparator on the replica pair), lna_mirror, replica_balance, the model bench (model.py), the logic's testbench (sar_bench.sv), and the crossings configuration with its table script |
+| benches/ | cal, rf and tone decks, the rf bench's post (figures and a Touchstone file), comparator_ramp (the comparator alone), comparator_loop (the comparator on the replica pair), lna_mirror, replica_balance, the model bench (model.py, with the transistors' tone bursts), the logic's testbench (sar_bench.sv), the crossings configuration with its table script, and the characterisation configuration (temperature, supply current against code) with its table script |
 | doc/ | the datasheet and its generator, the design notes, the review, the crossings table |
-| measure/ | S-parameters, Rollett K, mu and noise figure from the simulator's output |
+| measure/ | S-parameters, Rollett K, mu and noise figure from the simulator's output; tone phasors by DFT over whole periods, compression and intercept points |
 
 ## Drawn blocks
 
@@ -130,9 +135,16 @@ four corners, outside CI since it holds no row:
 
     make comparator_loop
 
-The model's whole power sweep at the four corners, recorded in doc/compression.md:
+The model bench at the four corners, the model's whole power sweep beside the transistors'
+bursts, recorded in doc/compression.md:
 
     make compression
+
+Gain and noise figure at -40, 27 and 85 C at typical process and supply, and the supply current
+at every held code, recorded in doc/temperature.md and doc/supply_code.md with their plots:
+
+    make temperature
+    make supply_code
 
 The datasheet's table, plots and Touchstone files, from the runs that `make signoff` (the second
 half of `make test`) leaves in build/signoff:
