@@ -590,7 +590,9 @@ def plot_compression(sweeps, path, run_path, footer):
     power_axis.set_ylabel("output power (dBm)")
     gain_axis.set_ylabel("gain (dB)")
     power_axis.set_title("Output power at 5 GHz", fontsize=10)
-    gain_axis.set_title("Gain at 5 GHz", fontsize=10)
+    gain_axis.set_title("Gain at 5 GHz, near compression", fontsize=10)
+    gain_axis.set_xlim(-22, -6)
+    gain_axis.set_ylim(10, 15)
     corner_legend(gain_axis, loc="lower left", fontsize=8)
     marks = [
         Line2D([], [], color="0.6", label="model"),

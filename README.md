@@ -27,7 +27,7 @@ with an rppd resistor RS in the wide side) sits at its constant-gm point. The co
 ## Results
 
 All figures are after calibration, from run N of doc/design_notes.md: `make signoff` at commit
-COMMIT_N, every configuration SIGNOFF PASS. lna_core is simulated from Magic's extraction with
+babdde9, every configuration SIGNOFF PASS. lna_core is simulated from Magic's extraction with
 each drawn RF cell restored as one instance (layout/merge_rf.py), replica_pair and the
 comparator from their extraction, and current_dac as a schematic. Each corner is run without
 mismatch, and the calibration again with eight mismatch samples a corner. The supply comes in

@@ -98,9 +98,9 @@ search.
 | mu (Edwards-Sinsky), lowest from 0.5 to 20 GHz | at least 1 |  | 1.045 | 1.041 | 1.050 | 1.039 | met | extracted core |
 | gm·RS against typical, mismatch included, worst of 8 samples | at least -15, at most 15 | % | -4.518 | -5.532 | 4.493 | 5.752 | met | extracted core |
 | gm·RS against typical, typical corner without mismatch | at least -1, at most 1 | % | 0.002757 |  |  |  | met | extracted core |
-| input P1dB at 5 GHz | at least -22 | dBm | -16.54 | -16.40 | -16.41 | -17.30 | met | model, parameters from the extracted core |
+| input P1dB at 5 GHz | at least -22 | dBm | -13.53 | -13.56 | -13.58 | -13.78 | met | model, parameters from the extracted core |
 | supply power after calibration | at most 10 | mW | 5.158 |  |  |  | met | extracted core |
-| model S21 at 5 GHz minus transistor S21 | at least -1, at most 1 | dB | 0.03695 | -0.08245 | 0.1933 | -0.03593 | met | model, parameters from the extracted core |
+| model S21 at 5 GHz minus transistor S21 | at least -1, at most 1 | dB | 0.03524 | -0.08594 | 0.1928 | -0.03680 | met | model, parameters from the extracted core |
 | noise figure, highest from 4.8 to 5.2 GHz | at most 3 | dB | 1.422 |  |  |  | met, stretch goal | extracted core |
 | gain of a 5 GHz tone after calibration, transient | at least 11 | dB | 13.99 |  |  |  | met | extracted core |
 | searched code with done asserted | at least 1, at most 62 |  | 29 | 30 | 27 | 26 | met | extracted core |
@@ -113,6 +113,7 @@ search.
 | N+ in PWell beyond 20 um of a tie, lna_core | at most 0 | um2 | 0 |  |  |  | met | drawn layout (layout/lu_b.py) |
 | N+ in PWell beyond 20 um of a tie, replica_pair | at most 0 | um2 | 0 |  |  |  | met | drawn layout (layout/lu_b.py) |
 | N+ in PWell beyond 20 um of a tie, comparator | at most 0 | um2 | 0 |  |  |  | met | drawn layout (layout/lu_b.py) |
+| model input P1dB at 5 GHz minus the transistors' | at least -1, at most 1 | dB | 0.4311 | 0.7021 | 0.1814 | 0.7829 | met | model, parameters from the extracted core |
 | comparator input offset (sigma of 30 samples) | at most 3 | mV | 1.174 |  |  |  | met | extracted layout, signoff/comparator.toml |
 | comparator input offset (sigma of 30 samples) | at most 3 | mV |  | 1.295 | 1.054 | 1.068 | met | extracted layout, signoff/comparator.toml |
 | lna_core M1 to MB current ratio at the typical code | at least 5.82, at most 6.18 |  | 6.019 | 6.022 | 5.995 | 5.990 | met | extracted layout, signoff/lna_core.toml |
@@ -133,7 +134,18 @@ In band, 4.8 to 5.2 GHz, at each corner after its own search (extracted core):
 | S12, highest | dB | -31.13 | -31.05 | -31.48 | -31.83 |
 | S22, highest | dB | -14.71 | -10.99 | -10.67 | -10.85 |
 
-Sign-off run at commit d9e3446: carrier_lna PASS, comparator PASS, lna_core PASS, replica_pair PASS.
+At 5 GHz, from the model bench at each corner (the model's parameters come from block
+simulations of the extracted core at the searched code, and the transistors are the extracted
+core in 4 ns tone bursts at that code; IP3 from two tones at 4.95 and 5.05 GHz, -30 dBm each):
+
+| figure | unit | typical | slow_hot | fast_cold | slow_cold |
+|---|---|---|---|---|---|
+| input P1dB, model | dBm | -13.5 | -13.6 | -13.6 | -13.8 |
+| input P1dB, transistors | dBm | -14.0 | -14.3 | -13.8 | -14.6 |
+| model minus transistors | dB | +0.43 | +0.70 | +0.18 | +0.78 |
+| input IP3, model | dBm | -0.4 | -1.3 | 0.0 | -1.9 |
+
+Sign-off run at commit babdde9: carrier_lna PASS, comparator PASS, lna_core PASS, replica_pair PASS.
 
 <!-- figures: end -->
 

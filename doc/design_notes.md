@@ -19,11 +19,12 @@ drawn RF cell made one instance again of its drawn width and finger count by lay
   which each RF cell was simulated finger by finger. Its figures stand only where a section or a
   failure below quotes it by name.
 - run X: `make crossings` at commit d9e3446, on the merged netlist; its table is generated into doc/crossings.md.
-- run N: `make signoff` at commit COMMIT_N, from an empty build/, with the model's compression
-  law, the transistors' tone bursts and the clocked logic bench. Every configuration ended
+- run N: `make signoff` at commit babdde9, as `.ci/run` ran it on a clean clone with an empty
+  HOME, from an empty build/, with the model's compression law, the transistors' tone bursts and
+  the clocked logic bench. Every configuration ended
   SIGNOFF PASS, and every row that run M holds came out the same to the printed digit, so the
   figures quoted from run M stand for run N as well.
-- run P: `make compression` at commit COMMIT_N, the model bench at the four corners on the merged
+- run P: `make compression` at commit babdde9, the model bench at the four corners on the merged
   netlist; its tables are generated into doc/compression.md.
 - run T: `make temperature` at commit bb4be3a, the rf bench at tt and 1.2 V at -40, 27 and 85 C;
   its table is generated into doc/temperature.md.
@@ -230,14 +231,14 @@ repairs; the platform's power grid sets the core at 57 um, as the grid needs abo
 
 ## Time of one run
 
-Run M took 17 min 56 s on eight cores from an empty build/ (venv, layout, Magic's extraction
-and the merge included). The four configurations run side by side; carrier_lna is the longest,
-with 853 s of rows and 198 s of faults. The tone bench at typical, which takes about 4 minutes,
-starts about 630 s into carrier_lna's rows (read from the run folders' times) and ends them
-alone, since the sign-off starts benches in the order of its rows. The search's transient runs
-at reltol 1e-3, the hold and the small-signal analyses at 1e-4; the tone stays at 1e-4 (see the
-failures). `.ci/run` took 30 min 20 s on a clean clone when the configurations ran one after
-another.
+Run N, `.ci/run` on a clean clone of babdde9 with an empty HOME, took 19 min 28 s on eight cores
+from an empty build/ (venv, layout, Magic's extraction and the merge included). The four
+configurations run side by side; carrier_lna is the longest, with 945 s of rows and 187 s of
+faults. The model bench now takes 3.3 to 4.5 minutes a corner: about 100 s for the search, 30 to
+45 s for each of the transistors' three or four bursts, and seconds for the blocks and the model. Its four corners
+start after the calibration's mismatch samples and end the rows together with the tone bench. Run
+M took 17 min 56 s with 853 s of rows. The search's transient runs at reltol 1e-3, the hold and
+the small-signal analyses at 1e-4; the tone stays at 1e-4 (see the failures).
 
 ## Failures and their fixes
 
