@@ -12,6 +12,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "doc"))
+
+import datasheet  # noqa: E402
+
 CONFIG = ROOT / "benches/characterisation.toml"
 LIMITS = ROOT / "signoff/carrier_lna.limits.toml"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
@@ -87,17 +91,11 @@ def corners():
 def netlist_words(run):
     """How the run simulated each cell, from the first line of each netlist it used."""
     folder = Path(run) / "netlists"
-    restored, extracted, schematic = [], [], []
-    for path in sorted(folder.glob("*.spice")):
-        first = read_text(path).partition("\n")[0]
-        if path.name.endswith(".schematic.spice"):
-            schematic.append(path.name.removesuffix(".schematic.spice"))
-        elif "extracted by the project" in first:
-            restored.append(path.stem)
-        elif "extracted by Magic" in first:
-            extracted.append(path.stem)
-        else:
-            raise TableError(f"{path}: neither a schematic nor an extraction")
+    try:
+        simulated, schematic, restored = datasheet.read_netlists(folder)
+    except datasheet.DatasheetError as error:
+        raise TableError(str(error)) from None
+    extracted = [name for name in simulated if name not in restored]
     if not restored + extracted + schematic:
         raise TableError(f"{folder}: no netlists")
     if not restored + extracted:

@@ -100,6 +100,9 @@ def test_netlist_words_name_each_kind(tmp_path):
 
 
 def test_netlist_words_need_netlists(tmp_path):
+    with pytest.raises(table.TableError, match="missing folder"):
+        table.netlist_words(tmp_path)
+    (tmp_path / "netlists").mkdir()
     with pytest.raises(table.TableError, match="no netlists"):
         table.netlist_words(tmp_path)
 
