@@ -240,6 +240,15 @@ start after the calibration's mismatch samples and end the rows together with th
 M took 17 min 56 s with 853 s of rows. The search's transient runs at reltol 1e-3, the hold and
 the small-signal analyses at 1e-4; the tone stays at 1e-4 (see the failures).
 
+## Simulator warnings
+
+Every run that simulates the rppd resistors prints OSDI warnings from the kit's resistor model,
+"V(i1,c) voltage is greater than specified by vmax" (run N's rf bench at typical prints six, on
+xrcas and RB among others). The kit's rppd subcircuit sets no vmax, and the warning also fires on
+RB, which sits at 0.68 V, so we read it as the model's default limit rather than a rating of the
+kit. It was not looked into further. The kit's process specification rates rppd by its current
+(1.2 mA per um of width), which the datasheet's absolute maximum ratings carry.
+
 ## Failures and their fixes
 
 The first build's failures come first, then those of the RF model, the layout and the loop, and
