@@ -134,6 +134,25 @@ print inoise_5g"""
 SMALL_SIGNAL_NAMES = ["s21_re", "s21_im", "inoise_5g"]
 
 
+# HOLD: THE CODE DRIVEN INTO THE ANALOG, READ BACK FROM THE DAC'S INPUTS
+
+def hold(code, *settings):
+    """Control lines that hold code (a number or a control variable) with the logic left out,
+    with further alterparam settings before the reset; a failed operating point fails the run."""
+    lines = ["optran 1 1 1 0 0 0", "alterparam hold=1", f"alterparam held_code={code}"]
+    lines += [f"alterparam {setting}" for setting in settings]
+    lines += [
+        "reset",
+        "op",
+        "let vhalf = vsupply/2",
+        "let code_held = (v(code0) gt vhalf) + 2*(v(code1) gt vhalf) + 4*(v(code2) gt vhalf) + 8*(v(code3) gt vhalf) + 16*(v(code4) gt vhalf) + 32*(v(code5) gt vhalf)",
+        f"if code_held ne {code}",
+        "  echo ERROR: the held code differs from the searched code",
+        "end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 # TRANSISTORS: SEARCH, HOLD, S21 AND NOISE AT 5 GHZ
 
 AMPLIFIER_CONTROL = """
@@ -153,17 +172,7 @@ let code = (v_code0 gt vhalf) + 2*(v_code1 gt vhalf) + 4*(v_code2 gt vhalf) + 8*
 set code_found = $&code
 print code
 
-optran 1 1 1 0 0 0
-alterparam hold=1
-alterparam held_code=$code_found
-reset
-op
-let vhalf = vsupply/2
-let code_held = (v(code0) gt vhalf) + 2*(v(code1) gt vhalf) + 4*(v(code2) gt vhalf) + 8*(v(code3) gt vhalf) + 16*(v(code4) gt vhalf) + 32*(v(code5) gt vhalf)
-if code_held ne $code_found
-  echo ERROR: the held code differs from the searched code
-end
-let bias_g = v(xdut.g)
+""" + hold("$code_found") + """let bias_g = v(xdut.g)
 let bias_d = v(xdut.d)
 let bias_vcas = v(xdut.vcas)
 let bias_icore = v(xdut.icore)
@@ -216,7 +225,7 @@ def blocks(environment, folder, bias):
 
     sources_a = ["vcg"] + [f"v{name}_a" for name in instances]
     sources_b = ["vcd"] + [f"v{name}_b" for name in instances]
-    control = [".control", "op", "let id_core = -i(vcd)", "print id_core"]
+    control = [".control"]
     everything = sources_a + sources_b + ["vcs"]
     for drive, on in (("a", sources_a), ("b", sources_b), ("c", ["vcs"])):
         off = [source for source in everything if source not in on]
@@ -251,7 +260,7 @@ def blocks(environment, folder, bias):
     ]
     text = run_ngspice("\n".join(lines + control) + "\n", "blocks", folder)
 
-    names = ["id_core", "id_noise", "g_bias"]
+    names = ["id_noise", "g_bias"]
     for drive in "abc":
         for source in sources_a + sources_b + ["vcs"]:
             names += [f"y_{drive}_{source}_re", f"y_{drive}_{source}_im"]
@@ -511,19 +520,7 @@ def compression_point(rows):
 BURST_CONTROL = """
 .csparam vsupply={{vdd}}
 .control
-optran 1 1 1 0 0 0
-alterparam hold=1
-alterparam held_code={code}
-alterparam emf_tone={emf:.6g}
-alterparam t_tone=0
-reset
-op
-let vhalf = vsupply/2
-let code_held = (v(code0) gt vhalf) + 2*(v(code1) gt vhalf) + 4*(v(code2) gt vhalf) + 8*(v(code3) gt vhalf) + 16*(v(code4) gt vhalf) + 32*(v(code5) gt vhalf)
-print code_held
-if code_held ne {code}
-  echo ERROR: the held code differs from the searched code
-end
+{hold}print code_held
 * Gear's damping at 5 GHz costs 0.1 dB of small-signal gain at this step, trap none
 option method=trap
 tran 1p {stop:g} 0 5p
@@ -538,7 +535,8 @@ wrdata burst{index}.txt v(p2)
 def transistor_burst(environment, folder, code, power, index):
     """Gain of the transistors for one 5 GHz burst from the held bias."""
     frame = inline(ROOT / "benches/frame.spice", CELLS).replace("$ROOT", str(ROOT))
-    control = BURST_CONTROL.format(code=int(code), emf=emf_of(power), stop=BURST, index=index)
+    held = hold(int(code), f"emf_tone={emf_of(power):.6g}", "t_tone=0")
+    control = BURST_CONTROL.format(hold=held, stop=BURST, index=index)
     deck = f"carrier-lna model bench: a {power:g} dBm tone through the transistors\n" + head(environment) + frame + control
     text = run_ngspice(deck, f"burst{index}", folder)
     printed(text, ["code_held"], f"burst{index}.sp")
