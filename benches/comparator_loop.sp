@@ -26,7 +26,9 @@ vcal cal_en 0 {vdd}
 vicore icore 0 0.65
 vicas icas 0 1.0
 
-xdac iref b0 b1 b2 b3 b4 b5 cal_en icore icas va vb vdd 0 current_dac
+* the switched cascode bias copies' drains sit on vdd: they carry nothing here, and
+* ndac sees only their gates, as in the amplifier
+xdac iref b0 b1 b2 b3 b4 b5 cal_en icore icas vdd vdd va vb vdd 0 current_dac
 xrep va vb 0 replica_pair
 
 * CLOCK

@@ -4,6 +4,7 @@
 .param tclk=100n trel=225n
 .param emf_tone=0 f_tone=5g t_tone=1u
 .param iref_scale=1
+.param gain_low=0 t_step_up=1 t_step_down=2
 
 * SUPPLY AND REFERENCE
 * The supply reaches the on-chip decoupling through a bond wire and the package, since
@@ -22,6 +23,13 @@ rclk clks clk 100
 vrst rsts 0 pwl(0 0 {trel} 0 {trel+1n} {vdd})
 rrst rsts rst_n 100
 
+* GAIN STEP
+* gain_low sets the mode of the operating point and of every analysis; a transient may
+* raise it at t_step_up and lower it at t_step_down, 2 ns edges through 100 ohm
+vgain gains 0 pwl(0 {vdd*gain_low} {t_step_up} {vdd*gain_low} {t_step_up+2n} {vdd}
++ {t_step_down} {vdd} {t_step_down+2n} {vdd*gain_low})
+rgain gains gain_low 100
+
 * PORTS
 .include ports.spice
 
@@ -34,7 +42,7 @@ ccode3 code3 0 5f
 ccode4 code4 0 5f
 ccode5 code5 0 5f
 
-xdut rfin p2 iref clk rst_n done code0 code1 code2 code3 code4 code5 vdd 0 carrier_lna
+xdut rfin p2 iref clk rst_n gain_low done code0 code1 code2 code3 code4 code5 vdd 0 carrier_lna
 
 * RS AT THIS CORNER
 * same geometry as the replica's RS, without mismatch

@@ -122,16 +122,22 @@ def head(environment):
 
 # S21 AND NOISE AT 5 GHZ, THE SAME FOR THE TRANSISTORS AND THE MODEL
 
-SMALL_SIGNAL = """alter vs1 acmag=1
+def small_signal(suffix=""):
+    """Control lines for S21 and the input noise at 5 GHz, printed with a name suffix."""
+    return f"""alter vs1 acmag=1
 alter vs2 acmag=0
 ac lin 1 5g 5g
-let s21_re = 2*real(v(p2))
-let s21_im = 2*imag(v(p2))
-print s21_re s21_im
+let s21_re{suffix} = 2*real(v(p2))
+let s21_im{suffix} = 2*imag(v(p2))
+print s21_re{suffix} s21_im{suffix}
 noise v(p2) vs1 lin 1 5g 5g
-let inoise_5g = inoise_spectrum
-print inoise_5g"""
+let inoise_5g{suffix} = inoise_spectrum
+print inoise_5g{suffix}"""
+
+
+SMALL_SIGNAL = small_signal()
 SMALL_SIGNAL_NAMES = ["s21_re", "s21_im", "inoise_5g"]
+BIAS_NAMES = ["bias_g", "bias_d", "bias_vcas", "bias_icore", "bias_ish", "bias_isl", "bias_vdd"]
 
 
 # HOLD: THE CODE DRIVEN INTO THE ANALOG, READ BACK FROM THE DAC'S INPUTS
@@ -153,7 +159,19 @@ def hold(code, *settings):
     return "\n".join(lines) + "\n"
 
 
-# TRANSISTORS: SEARCH, HOLD, S21 AND NOISE AT 5 GHZ
+# TRANSISTORS: SEARCH, HOLD, S21 AND NOISE AT 5 GHZ IN BOTH GAIN MODES
+
+BIAS = """let bias_g{suffix} = v(xdut.g)
+let bias_d{suffix} = v(xdut.d)
+let bias_vcas{suffix} = v(xdut.vcas)
+let bias_icore{suffix} = v(xdut.icore)
+let bias_ish{suffix} = v(xdut.icash)
+let bias_isl{suffix} = v(xdut.icasl)
+let bias_vdd{suffix} = v(vdd)
+print code_held bias_g{suffix} bias_d{suffix} bias_vcas{suffix} bias_icore{suffix}
+print bias_ish{suffix} bias_isl{suffix} bias_vdd{suffix}
+
+"""
 
 AMPLIFIER_CONTROL = """
 .csparam vsupply={vdd}
@@ -172,13 +190,10 @@ let code = (v_code0 gt vhalf) + 2*(v_code1 gt vhalf) + 4*(v_code2 gt vhalf) + 8*
 set code_found = $&code
 print code
 
-""" + hold("$code_found") + """let bias_g = v(xdut.g)
-let bias_d = v(xdut.d)
-let bias_vcas = v(xdut.vcas)
-let bias_icore = v(xdut.icore)
-print code_held bias_g bias_d bias_vcas bias_icore
+""" + hold("$code_found") + BIAS.format(suffix="") + SMALL_SIGNAL + """
 
-""" + SMALL_SIGNAL + """
+* LOW GAIN
+""" + hold("$code_found", "gain_low=1") + BIAS.format(suffix="_low") + small_signal("_low") + """
 .endc
 .end
 """
@@ -189,27 +204,42 @@ def amplifier(environment, folder):
     frame = frame.replace("$ROOT", str(ROOT))
     deck = "carrier-lna model bench: the transistors at their searched code\n" + head(environment) + frame + AMPLIFIER_CONTROL
     text = run_ngspice(deck, "amplifier", folder)
-    names = ["code", "code_held", "bias_g", "bias_d", "bias_vcas", "bias_icore"] + SMALL_SIGNAL_NAMES
-    return printed(text, names, "amplifier.sp")
+    names = ["code", "code_held"]
+    for suffix in ("", "_low"):
+        names += [name + suffix for name in BIAS_NAMES + SMALL_SIGNAL_NAMES]
+    values = printed(text, names, "amplifier.sp")
+    modes = {}
+    for mode, suffix in (("high", ""), ("low", "_low")):
+        modes[mode] = {name: values[name + suffix] for name in BIAS_NAMES + SMALL_SIGNAL_NAMES}
+        modes[mode]["code"] = values["code"]
+    return modes
 
 
 # BLOCKS: THE CORE AT ITS HELD BIAS, EACH PASSIVE OF THE TOP
 
-def blocks(environment, folder, bias):
+def blocks(environment, folder, bias, mode="high"):
     """y-parameters at 5 GHz of the core (s grounded) and of every passive, the core's
     drain noise with the gate and drain shorted, and its drain current against drain
-    voltage and against gate voltage."""
+    voltage and against gate voltage, in one gain mode. The switched biases' feeds and the
+    core's vdd are held at their levels in the amplifier."""
     instances = top_instances()
-    lines = ["carrier-lna model bench: blocks at the held bias", head(environment)]
+    tag = "" if mode == "high" else f"_{mode}"
+    low = 1.0 if mode == "low" else 0.0
+    lines = [f"carrier-lna model bench: blocks at the held bias, {mode} gain", head(environment)]
     lines.append(f".include {ROOT}/circuits/coils.spice")
 
     # core
     lines += [
-        "xcore cg cs cd cvcas cicore 0 lna_core",
+        "xcore cg cs cd cvcas cicore cish cisl cgl cgh cvdd 0 lna_core",
         "vcs cs 0 dc 0 ac 0",
         f"vcg cg 0 dc {bias['bias_g']:.6g} ac 0",
         f"vcvcas cvcas 0 dc {bias['bias_vcas']:.6g}",
         f"vcicore cicore 0 dc {bias['bias_icore']:.6g}",
+        f"vcish cish 0 dc {bias['bias_ish']:.6g}",
+        f"vcisl cisl 0 dc {bias['bias_isl']:.6g}",
+        f"vcvdd cvdd 0 dc {bias['bias_vdd']:.6g}",
+        f"vcgl cgl 0 dc {low * bias['bias_vdd']:.6g}",
+        f"vcgh cgh 0 dc {(1 - low) * bias['bias_vdd']:.6g}",
         "rcsense cd cdd 1 noisy=0",
         f"vcd cdd 0 dc {bias['bias_d']:.6g} ac 0",
     ]
@@ -250,21 +280,21 @@ def blocks(environment, folder, bias):
         control += [
             f"alter vcg dc={bias['bias_g'] + step:.6g}",
             f"dc vcd {bias['bias_d']:.6g} 0.02 -0.005",
-            f"wrdata knee{index}.txt -i(vcd)",
+            f"wrdata knee{index}{tag}.txt -i(vcd)",
         ]
     control += [
         f"dc vcg {bias['bias_g'] - GATE_SPAN:.6g} {bias['bias_g'] + GATE_SPAN:.6g} 0.005",
-        "wrdata gate.txt -i(vcd)",
+        f"wrdata gate{tag}.txt -i(vcd)",
         ".endc",
         ".end",
     ]
-    text = run_ngspice("\n".join(lines + control) + "\n", "blocks", folder)
+    text = run_ngspice("\n".join(lines + control) + "\n", f"blocks{tag}", folder)
 
     names = ["id_noise", "g_bias"]
     for drive in "abc":
         for source in sources_a + sources_b + ["vcs"]:
             names += [f"y_{drive}_{source}_re", f"y_{drive}_{source}_im"]
-    values = printed(text, names, "blocks.sp")
+    values = printed(text, names, f"blocks{tag}.sp")
 
     def y(drive, source):
         return values[f"y_{drive}_{source}_re"] + 1j * values[f"y_{drive}_{source}_im"]
@@ -278,9 +308,9 @@ def blocks(environment, folder, bias):
 
     sweeps = {}
     for name in [f"knee{index}" for index in range(len(KNEE_GATES))] + ["gate"]:
-        table = np.loadtxt(folder / f"{name}.txt")
+        table = np.loadtxt(folder / f"{name}{tag}.txt")
         if table.ndim != 2 or table.shape[0] < 10 or not np.all(np.isfinite(table)):
-            raise BenchError(f"{name}.txt: the DC sweep wrote no table")
+            raise BenchError(f"{name}{tag}.txt: the DC sweep wrote no table")
         order = np.argsort(table[:, 0])
         sweeps[name] = (table[order, 0], table[order, 1])
     return values, two_ports, sweeps
@@ -331,30 +361,42 @@ def fit_channel(gate_voltage, current, v_gs0, temperature):
 
 
 def knee_voltage(drain_voltage, current, v_d0):
-    """v of the clamp 1 - exp(-vd / v), fitted to the core's current against drain voltage
-    once the output conductance above the knee is divided out (the model has it in g_d)."""
+    """v of the clamp 1 - exp(-(vd - v_0) / v), fitted to the core's current against drain
+    voltage once the output conductance above the knee is divided out (the model has it in
+    g_d). v_0 is where the current crosses zero: in low gain M3 holds x, so the drain's
+    current reverses below about 0.4 V."""
     if drain_voltage[0] > 0.1 or drain_voltage[-1] < v_d0 - 0.01:
         raise BenchError("a drain sweep does not run from near 0 V to the drain's bias")
     upper = drain_voltage >= 0.6 * v_d0
     if np.count_nonzero(upper) < 5:
         raise BenchError("a drain sweep has too few points above the knee")
     slope, offset = np.polyfit(drain_voltage[upper], current[upper], 1)
-    ratio = current / (slope * drain_voltage + offset)
-    fit = least_squares(lambda x: 1 - np.exp(-drain_voltage / x[0]) - ratio, [0.1], bounds=([1e-3], [1.0]))
+    negative = np.nonzero(current <= 0)[0]
+    v_0 = 0.0
+    if negative.size:
+        last = negative[-1]
+        if last + 1 >= current.size or drain_voltage[last] > 0.6 * v_d0:
+            raise BenchError("a drain sweep's current does not turn positive well below the bias")
+        v_0 = float(np.interp(0.0, current[last:last + 2], drain_voltage[last:last + 2]))
+    above = drain_voltage > v_0
+    ratio = current[above] / (slope * drain_voltage[above] + offset)
+    lift = drain_voltage[above] - v_0
+    fit = least_squares(lambda x: 1 - np.exp(-lift / x[0]) - ratio, [0.1], bounds=([1e-3], [1.0]))
     if not fit.success:
         raise BenchError(f"the clamp did not fit a drain sweep: {fit.message}")
-    return float(fit.x[0]), float(offset + slope * v_d0), float(np.sqrt(np.mean(fit.fun ** 2)))
+    return float(fit.x[0]), float(offset + slope * v_d0), float(np.sqrt(np.mean(fit.fun ** 2))), v_0
 
 
 def fit_knee(sweeps, v_d0):
     """The clamp's knee at the bias and its growth with current, from the drain sweeps at
-    M1's bias and above it: v_k (i / i_bias)^k_slope."""
+    M1's bias and above it: v_k (i / i_bias)^k_slope, above v_0 of the bias's sweep."""
     knees = [knee_voltage(*sweeps[f"knee{index}"], v_d0) for index in range(len(KNEE_GATES))]
-    knee, current, rms = (np.array(column) for column in zip(*knees))
+    knee, current, rms, zero = (np.array(column) for column in zip(*knees))
     if np.any(np.diff(current) <= 0):
         raise BenchError("the core's current does not rise with the gate voltage of the drain sweeps")
     k_slope = float(np.polyfit(np.log(current / current[0]), np.log(knee / knee[0]), 1)[0])
-    return {"v_k": float(knee[0]), "k_slope": min(max(k_slope, 0.0), 1.0), "knee_fit_rms": float(rms.max())}
+    return {"v_k": float(knee[0]), "k_slope": min(max(k_slope, 0.0), 1.0), "v_0": float(zero[0]),
+            "knee_fit_rms": float(rms.max())}
 
 
 def parameters(values, two_ports, sweeps, bias, temperature):
@@ -398,19 +440,28 @@ def parameters(values, two_ports, sweeps, bias, temperature):
     p["c_gd"] = max(-y_core[gate, drain].imag / OMEGA, 0.0)
     p["c_gb"] = max(gate_total - p["c_gs"] - p["c_gd"], 0.0)
     gate_factor = 1 + 1j * OMEGA * p["r_g"] * gate_total
-    transconductance = y_core[drain, gate] * gate_factor
-    p["gm"] = transconductance.real
-    p["tau"] = max(-transconductance.imag / (OMEGA * p["gm"]), 0.0)
+    # M1's own transconductance from the current that leaves its source, less Cgs's
+    channel_y = -y_core[source, gate] * gate_factor - 1j * OMEGA * p["c_gs"]
+    p["gm"] = channel_y.real
+    p["tau"] = max(-channel_y.imag / (OMEGA * p["gm"]), 0.0)
+    # the drain's share of it through the cascode node, as a gain and a pole
+    share = y_core[drain, gate] * gate_factor / channel_y
+    p["tau_x"] = max(-share.imag / (OMEGA * share.real), 0.0)
+    p["steer"] = abs(share) * np.sqrt(1 + (OMEGA * p["tau_x"]) ** 2)
+    p["share"] = share
     source_share = 1j * OMEGA * p["r_g"] * p["c_gs"] / gate_factor
-    p["gmb"] = max((-y_core[drain, source] - transconductance * (1 - source_share)).real, 0.0)
+    p["gmb"] = max((-y_core[drain, source] / share - channel_y * (1 - source_share)).real, 0.0)
     p["r_b"] = 1 / values["g_bias"]
-    add_shunt("s", 1j * y_core[:, 2].sum().imag)
+    # what the source's drive sends to ground, less the part of M1's current that the model
+    # itself returns there past the cascode (1 - share of it)
+    returned = -(1 - share) * y_core[drain, source] / share
+    add_shunt("s", 1j * (y_core[:, 2].sum() - returned).imag)
     add_shunt("d", y_core[1, 1])
 
     # channel noise: the drain noise less Rg's, against 4kT gm
     four_kt = 4 * 1.380649e-23 * (temperature + 273.15)
     gate_part = four_kt * p["r_g"] * abs(y_core[1, 0]) ** 2
-    p["gamma"] = max(values["id_noise"] ** 2 - gate_part, 0.0) / (four_kt * p["gm"])
+    p["gamma"] = max(values["id_noise"] ** 2 - gate_part, 0.0) / (four_kt * p["gm"] * abs(share) ** 2)
 
     for node, key in (("rfin", "c_in"), ("g", "c_g"), ("s", "c_s"), ("rfout", "c_out")):
         p[key] = max(shunt[node].imag / OMEGA, 0.0)
@@ -422,14 +473,34 @@ def parameters(values, two_ports, sweeps, bias, temperature):
     p["v_d0"] = bias["bias_d"]
     p.update(fit_channel(*sweeps["gate"], p["v_gs0"], temperature))
     p.update(fit_knee(sweeps, p["v_d0"]))
+    p["i_c2"] = 0.0
+    return p
+
+
+# M1 and its gate network are the same in both modes, so low gain takes them from high gain
+M1_KEYS = ("r_g", "c_gs", "c_gb", "gm", "tau", "gmb", "r_b", "gamma", "c_g", "c_s",
+           "i_spec", "v_t", "n_sub", "theta", "v_gs0", "gm_dc", "channel_fit_rms")
+
+
+def low_gain_parameters(high, high_values, values, two_ports, sweeps, bias, temperature):
+    """Low gain: the passives, the drain's admittance and knee from the core's low-gain
+    blocks, M1 from high gain, the share of M1's signal current that still reaches the
+    drain, and the noise that the cascodes add there."""
+    p = parameters(values, two_ports, sweeps, bias, temperature)
+    for key in M1_KEYS:
+        p[key] = high[key]
+    ratio = p["share"] / high["share"]
+    if not 0.05 < abs(ratio) < 0.95:
+        raise BenchError(f"low gain leaves {abs(ratio):.3f} of the drain current, outside 0.05 to 0.95")
+    p["i_c2"] = max(values["id_noise"] ** 2 - abs(ratio) ** 2 * high_values["id_noise"] ** 2, 0.0)
     return p
 
 
 # THE MODEL
 
 MODEL_KEYS = ("c_in", "c_dc", "r_dc", "c_g", "r_b", "r_g", "c_gs", "c_gb", "c_gd", "l_s", "r_ls", "c_s", "gm", "tau", "gmb", "gamma",
-              "i_spec", "v_t", "n_sub", "theta", "v_gs0", "gm_dc", "v_d0", "v_k", "k_slope",
-              "c_d", "g_d", "l_d", "r_ld", "r_dq", "c_1", "r_c1", "c_2", "r_c2", "c_out", "r_out")
+              "i_spec", "v_t", "n_sub", "theta", "v_gs0", "gm_dc", "v_d0", "v_k", "k_slope", "v_0",
+              "steer", "tau_x", "i_c2", "c_d", "g_d", "l_d", "r_ld", "r_dq", "c_1", "r_c1", "c_2", "r_c2", "c_out", "r_out")
 
 
 def model_deck(p, osdi, control, second_tone=None):
@@ -472,9 +543,10 @@ def output_of(path, frequencies, duration):
         raise BenchError(str(error)) from None
 
 
-def run_model(p, osdi, folder):
-    text = run_ngspice(model_deck(p, osdi, SMALL_SIGNAL), "model_ac", folder)
-    values = printed(text, SMALL_SIGNAL_NAMES, "model_ac.sp")
+def run_model(p, osdi, folder, mode="high"):
+    tag = "" if mode == "high" else f"_{mode}"
+    text = run_ngspice(model_deck(p, osdi, SMALL_SIGNAL), f"model_ac{tag}", folder)
+    values = printed(text, SMALL_SIGNAL_NAMES, f"model_ac{tag}.sp")
 
     # a burst a power, as through the transistors
     rows = []
@@ -483,9 +555,9 @@ def run_model(p, osdi, folder):
 tran 1p {BURST:g} 0 1p
 set wr_singlescale
 set wr_vecnames
-wrdata tone{index}.txt v(p2)"""
-        run_ngspice(model_deck(p, osdi, tone), f"model_tone{index}", folder)
-        (output,) = output_of(folder / f"tone{index}.txt", [FREQUENCY], PERIODS / FREQUENCY)
+wrdata tone{tag}{index}.txt v(p2)"""
+        run_ngspice(model_deck(p, osdi, tone), f"model_tone{tag}{index}", folder)
+        (output,) = output_of(folder / f"tone{tag}{index}.txt", [FREQUENCY], PERIODS / FREQUENCY)
         rows.append((power, dbm(output), dbm(output) - power))
 
     # two tones, and the third-order products below and above them
@@ -495,10 +567,10 @@ wrdata tone{index}.txt v(p2)"""
 tran 1p {TWO_TONE_STOP:g} 0 1p
 set wr_singlescale
 set wr_vecnames
-wrdata two_tone.txt v(p2)"""
-    run_ngspice(model_deck(p, osdi, tone, second_tone=(emf, high)), "model_two_tone", folder)
+wrdata two_tone{tag}.txt v(p2)"""
+    run_ngspice(model_deck(p, osdi, tone, second_tone=(emf, high)), f"model_two_tone{tag}", folder)
     products = [low, high, 2 * low - high, 2 * high - low]
-    power = [dbm(phasor) for phasor in output_of(folder / "two_tone.txt", products, TWO_TONE_WINDOW)]
+    power = [dbm(phasor) for phasor in output_of(folder / f"two_tone{tag}.txt", products, TWO_TONE_WINDOW)]
     iip3 = min(intercept_point(TWO_TONE_DBM, power[0], power[2]), intercept_point(TWO_TONE_DBM, power[1], power[3]))
     return values, np.array(rows), iip3
 
@@ -526,33 +598,34 @@ option method=trap
 tran 1p {stop:g} 0 5p
 set wr_singlescale
 set wr_vecnames
-wrdata burst{index}.txt v(p2)
+wrdata burst{tag}{index}.txt v(p2)
 .endc
 .end
 """
 
 
-def transistor_burst(environment, folder, code, power, index):
-    """Gain of the transistors for one 5 GHz burst from the held bias."""
+def transistor_burst(environment, folder, code, power, index, mode):
+    """Gain of the transistors for one 5 GHz burst from the held bias in one gain mode."""
     frame = inline(ROOT / "benches/frame.spice", CELLS).replace("$ROOT", str(ROOT))
-    held = hold(int(code), f"emf_tone={emf_of(power):.6g}", "t_tone=0")
-    control = BURST_CONTROL.format(hold=held, stop=BURST, index=index)
-    deck = f"carrier-lna model bench: a {power:g} dBm tone through the transistors\n" + head(environment) + frame + control
-    text = run_ngspice(deck, f"burst{index}", folder)
-    printed(text, ["code_held"], f"burst{index}.sp")
-    (output,) = output_of(folder / f"burst{index}.txt", [FREQUENCY], PERIODS / FREQUENCY)
+    held = hold(int(code), f"emf_tone={emf_of(power):.6g}", "t_tone=0", f"gain_low={int(mode == 'low')}")
+    tag = "" if mode == "high" else f"_{mode}"
+    control = BURST_CONTROL.format(hold=held, stop=BURST, index=index, tag=tag)
+    deck = f"carrier-lna model bench: a {power:g} dBm tone through the transistors in {mode} gain\n" + head(environment) + frame + control
+    text = run_ngspice(deck, f"burst{tag}{index}", folder)
+    printed(text, ["code_held"], f"burst{tag}{index}.sp")
+    (output,) = output_of(folder / f"burst{tag}{index}.txt", [FREQUENCY], PERIODS / FREQUENCY)
     return dbm(output) - power
 
 
-def transistor_compression(environment, folder, code, start):
+def transistor_compression(environment, folder, code, start, mode="high"):
     """The transistors' P1dB, from bursts at the sweep's lowest power and at 1 dB steps from
     1 dB below start until two bursts bracket a drop of 1 dB, TONE_STEPS of them at the most."""
-    reference = transistor_burst(environment, folder, code, SWEEP_DBM[0], 0)
+    reference = transistor_burst(environment, folder, code, SWEEP_DBM[0], 0, mode)
     points = {float(SWEEP_DBM[0]): reference}
     power = float(np.round(start)) - 1
     direction = 0
     for index in range(1, TONE_STEPS + 1):
-        points[power] = transistor_burst(environment, folder, code, power, index)
+        points[power] = transistor_burst(environment, folder, code, power, index, mode)
         compressed = reference - points[power] >= 1.0
         if direction == 0:
             direction = -1 if compressed else 1
@@ -587,12 +660,19 @@ def main():
         return 1
 
     try:
-        transistors = amplifier(environment, folder)
-        values, two_ports, sweeps = blocks(environment, folder, transistors)
-        p = parameters(values, two_ports, sweeps, transistors, temperature)
+        modes = amplifier(environment, folder)
+        high, low = modes["high"], modes["low"]
+        values, two_ports, sweeps = blocks(environment, folder, high)
+        p = parameters(values, two_ports, sweeps, high, temperature)
         small, rows, iip3 = run_model(p, osdi, folder)
         p1db = compression_point(rows)
-        p1db_transistors, bursts = transistor_compression(environment, folder, transistors["code"], p1db)
+        p1db_transistors, bursts = transistor_compression(environment, folder, high["code"], p1db)
+
+        values_low, two_ports_low, sweeps_low = blocks(environment, folder, low, "low")
+        p_low = low_gain_parameters(p, values, values_low, two_ports_low, sweeps_low, low, temperature)
+        small_low, rows_low, iip3_low = run_model(p_low, osdi, folder, "low")
+        p1db_low = compression_point(rows_low)
+        p1db_transistors_low, bursts_low = transistor_compression(environment, folder, low["code"], p1db_low, "low")
     except BenchError as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
@@ -600,20 +680,28 @@ def main():
     header = "pin_dbm pout_dbm gain_db"
     np.savetxt(folder / "model_sweep.txt", rows, fmt="%.4f", header=header, comments="")
     np.savetxt(folder / "transistor_sweep.txt", bursts, fmt="%.4f", header=header, comments="")
+    np.savetxt(folder / "model_sweep_low.txt", rows_low, fmt="%.4f", header=header, comments="")
+    np.savetxt(folder / "transistor_sweep_low.txt", bursts_low, fmt="%.4f", header=header, comments="")
 
-    s21_transistors = 20 * np.log10(abs(transistors["s21_re"] + 1j * transistors["s21_im"]))
-    s21_model = 20 * np.log10(abs(small["s21_re"] + 1j * small["s21_im"]))
-    figures = {
-        "code": transistors["code"],
-        "s21_transistors_db": s21_transistors,
-        "s21_model_db": s21_model,
-        "s21_error_db": s21_model - s21_transistors,
-        "nf_transistors_db": db10(noise_factor(transistors["inoise_5g"])),
-        "nf_model_db": db10(noise_factor(small["inoise_5g"])),
-        "p1db_in_dbm": p1db,
-        "iip3_in_dbm": iip3,
-        "p1db_transistor_dbm": p1db_transistors,
-        "p1db_error_db": p1db - p1db_transistors,
+    def s21_db(run):
+        return 20 * np.log10(abs(run["s21_re"] + 1j * run["s21_im"]))
+
+    figures = {"code": high["code"]}
+    for suffix, transistors, model, p1db_model, p1db_measured, intercept in (
+            ("", high, small, p1db, p1db_transistors, iip3),
+            ("_low", low, small_low, p1db_low, p1db_transistors_low, iip3_low)):
+        figures.update({
+            f"s21_transistors{suffix}_db": s21_db(transistors),
+            f"s21_model{suffix}_db": s21_db(model),
+            f"s21_error{suffix}_db": s21_db(model) - s21_db(transistors),
+            f"nf_transistors{suffix}_db": db10(noise_factor(transistors["inoise_5g"])),
+            f"nf_model{suffix}_db": db10(noise_factor(model["inoise_5g"])),
+            f"p1db{suffix}_in_dbm": p1db_model,
+            f"iip3{suffix}_in_dbm": intercept,
+            f"p1db_transistor{suffix}_dbm": p1db_measured,
+            f"p1db_error{suffix}_db": p1db_model - p1db_measured,
+        })
+    figures.update({
         "gm_ms": p["gm"] * 1e3,
         "gm_dc_ms": p["gm_dc"] * 1e3,
         "cgs_ff": p["c_gs"] * 1e15,
@@ -625,12 +713,20 @@ def main():
         "knee_fit_rms": p["knee_fit_rms"],
         "c1_ff": p["c_1"] * 1e15,
         "c2_ff": p["c_2"] * 1e15,
-    }
+        "steer": p["steer"],
+        "tau_x_ps": p["tau_x"] * 1e12,
+        "steer_low": p_low["steer"],
+        "tau_x_low_ps": p_low["tau_x"] * 1e12,
+        "v_0_mv": p["v_0"] * 1e3,
+        "v_k_low_mv": p_low["v_k"] * 1e3,
+        "v_0_low_mv": p_low["v_0"] * 1e3,
+    })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    with (folder / "model_parameters.txt").open("w") as out:
-        for key in MODEL_KEYS + ("channel_fit_rms", "knee_fit_rms"):
-            out.write(f"{key} = {p[key]:.6g}\n")
+    for name, parameter_set in (("model_parameters.txt", p), ("model_parameters_low.txt", p_low)):
+        with (folder / name).open("w") as out:
+            for key in MODEL_KEYS + ("channel_fit_rms", "knee_fit_rms"):
+                out.write(f"{key} = {parameter_set[key]:.6g}\n")
     return 0
 
 

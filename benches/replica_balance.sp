@@ -31,7 +31,9 @@ xmb2 icore icore 0 0 sg13_lv_nmos w=8u l=0.13u ng=4
 xcasd2 ncas ncas nmid 0 sg13_lv_nmos w=8u l=0.13u ng=4
 xcasd1 nmid nmid 0 0 sg13_lv_nmos w=8u l=0.13u ng=4
 
-xdac iref b0 b1 b2 b3 b4 b5 cal_en icore ncas va vb vdd 0 current_dac
+* the switched cascode bias copies' drains sit on vdd: they carry nothing here, and
+* ndac sees only their gates, as in the amplifier
+xdac iref b0 b1 b2 b3 b4 b5 cal_en icore ncas vdd vdd va vb vdd 0 current_dac
 xdut va vb 0 replica_pair
 
 .save v(va) v(vb)

@@ -1,4 +1,4 @@
-carrier-lna two-port: search, hold, S-parameters 0.5 to 20 GHz, noise over the band
+carrier-lna two-port: search, hold, S-parameters 0.5 to 20 GHz and noise over the band in both gain modes
 .include frame.spice
 
 .csparam vsupply={vdd}
@@ -52,5 +52,30 @@ alter vs2 acmag=0
 noise v(p2) vs1 lin 9 4.8g 5.2g
 setplot previous
 wrdata rf_noise.txt inoise_spectrum
+
+* LOW GAIN
+* the same held code, so the step is taken at one calibration
+alterparam gain_low=1
+reset
+op
+let vhalf = vsupply/2
+let code_low = (v(code0) gt vhalf) + 2*(v(code1) gt vhalf) + 4*(v(code2) gt vhalf) + 8*(v(code3) gt vhalf) + 16*(v(code4) gt vhalf) + 32*(v(code5) gt vhalf)
+print code_low
+if code_low ne $code_found
+  echo ERROR: the held code differs from the searched code in low gain
+end
+alter vs1 acmag=1
+alter vs2 acmag=0
+ac lin 391 0.5g 20g
+wrdata rf_drive1_low.txt v(p1) v(p2)
+alter vs1 acmag=0
+alter vs2 acmag=1
+ac lin 391 0.5g 20g
+wrdata rf_drive2_low.txt v(p1) v(p2)
+alter vs1 acmag=1
+alter vs2 acmag=0
+noise v(p2) vs1 lin 9 4.8g 5.2g
+setplot previous
+wrdata rf_noise_low.txt inoise_spectrum
 .endc
 .end

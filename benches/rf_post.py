@@ -5,22 +5,23 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import MeasureError, read_drive, rf_figures, s_network  # noqa: E402
+from measure import MeasureError, gain_step, read_drive, rf_figures, s_network  # noqa: E402
 
-TOUCHSTONE = "carrier_lna.s2p"
+TOUCHSTONE = {"high": "carrier_lna.s2p", "low": "carrier_lna_low.s2p"}
+TAG = {"high": "", "low": "_low"}
 
 
-def write_touchstone(folder, corner):
-    frequency, drive1 = read_drive(folder / "rf_drive1.txt")
-    _, drive2 = read_drive(folder / "rf_drive2.txt")
+def write_touchstone(folder, corner, mode):
+    frequency, drive1 = read_drive(folder / f"rf_drive1{TAG[mode]}.txt")
+    _, drive2 = read_drive(folder / f"rf_drive2{TAG[mode]}.txt")
     network = s_network(frequency, drive1, drive2)
     network.name = "carrier_lna"
     network.frequency.unit = "ghz"
     where = f"at corner {corner}" if corner else "with SIGNOFF_CORNER unset"
-    network.comments = f" rf bench of carrier-lna {where}, S-parameters after calibration, 50 ohm"
+    network.comments = f" rf bench of carrier-lna {where}, {mode} gain, S-parameters after calibration, 50 ohm"
 
     # write beside and rename, so a failed write leaves no partial file
-    partial = folder / (TOUCHSTONE + ".partial")
+    partial = folder / (TOUCHSTONE[mode] + ".partial")
     text = network.write_touchstone(
         return_string=True,
         r_ref=50.0,
@@ -29,7 +30,7 @@ def write_touchstone(folder, corner):
         format_spec_freq="{:.6f}",
     )
     partial.write_text(text)
-    partial.replace(folder / TOUCHSTONE)
+    partial.replace(folder / TOUCHSTONE[mode])
 
 
 def main(arguments):
@@ -42,15 +43,18 @@ def main(arguments):
         return 2
     folder = Path(folder)
 
-    # the figures are printed only once the Touchstone file is written
+    # both gain modes; the figures are printed only once the Touchstone file is written
     try:
         figures = rf_figures(folder)
-        write_touchstone(folder, os.environ.get("SIGNOFF_CORNER", ""))
+        figures.update(rf_figures(folder, "low"))
+        figures.update(gain_step(folder))
+        for mode in TOUCHSTONE:
+            write_touchstone(folder, os.environ.get("SIGNOFF_CORNER", ""), mode)
     except MeasureError as error:
         print(f"rf_post: error: {error}", file=sys.stderr)
         return 1
     except OSError as error:
-        print(f"rf_post: error: can't write {folder / TOUCHSTONE}: {error}", file=sys.stderr)
+        print(f"rf_post: error: can't write a Touchstone file in {folder}: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures.items():

@@ -5,7 +5,7 @@
 .include sar_interface.spice
 .include coils.spice
 
-.subckt carrier_lna rfin rfout iref clk rst_n done code0 code1 code2 code3 code4 code5 vdd vss
+.subckt carrier_lna rfin rfout iref clk rst_n gain_low done code0 code1 code2 code3 code4 code5 vdd vss
 
 * INPUT
 * Cdc 2 pF: 16 ohm at 5 GHz, tuned out by the off-chip Lg. The bottom plate
@@ -14,7 +14,7 @@ xcdc g rfin vss cap_rfcmim w=36u l=36u
 * Ls sets Re(Zin) = wT Ls; 0.74 nH with the RF cells whole, where the finger-split netlist
 * needed 0.7 nH. rfeed is M1's drawn source route (0.45 ohm); its 3 pH is left out.
 xls s vss coil l=0.74n q=12 rfeed=0.45
-xcore g s d vcas icore vss lna_core
+xcore g s d vcas icore icash icasl gain_low gain_high vdd vss lna_core
 
 * CASCODE BIAS
 * Two diodes below the current density of MB and MBC, so MBC keeps about 0.25 V across
@@ -30,7 +30,7 @@ xccas vcas vss cap_cmim w=40u l=40u
 * The MIM corners move the tank by about 3 % either way, so S22 holds -10 dB over the
 * band only at a low loaded Q. Rdq (1.7 kohm) and Ld's loss (1.1 kohm) load the drain,
 * and Rout loads the port side.
-xld vdd d coil l=2.82n q=12
+xld vdd d coil l=2.78n q=12
 xrdq vdd d vss rppd w=1u l=6.2u b=0
 * C1 : C2 taps the 50 ohm load up to the drain and centres the tank at 5 GHz
 xc1 d rfout vss cap_rfcmim w=13.4u l=13.4u  $ bottom plate on the 50 ohm side
@@ -39,8 +39,14 @@ xc2 rfout vss vss cap_rfcmim w=11.5u l=11.5u
 * at about 0.4 dB of gain; it also keeps mu clear of 1 below the band
 xrout rfout vss vss rppd w=1u l=2u b=0
 
+* GAIN STEP
+* gain_low high steers nine of M2's twelve cells' current into M3 (lna_core); the
+* complement drives the pull-down of M3's gate line, and a load of two pull-downs is light
+xinvgp gain_high gain_low vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinvgn gain_high gain_low vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
 * BIAS CALIBRATION
-xdac iref code0 code1 code2 code3 code4 code5 cal_en icore ncas va vb vdd vss current_dac
+xdac iref code0 code1 code2 code3 code4 code5 cal_en icore ncas icash icasl va vb vdd vss current_dac
 xrep va vb vss replica_pair
 xcmp va vb cmp_clk cmp vdd vss comparator
 xsar clk rst_n cmp cmp_clk code0 code1 code2 code3 code4 code5 cal_en done vdd vss sar_interface

@@ -1,4 +1,4 @@
-.subckt current_dac iref b0 b1 b2 b3 b4 b5 cal_en icore icas irepa irepb vdd vss
+.subckt current_dac iref b0 b1 b2 b3 b4 b5 cal_en icore icas icash icasl irepa irepb vdd vss
 
 * REFERENCE AND UNIT SINKS
 * A unit sink is 1 um x 6 um. The long channel keeps it in strong inversion at 2.5 uA, for
@@ -67,6 +67,9 @@ xmcore10 icore ndac vdd vdd sg13_lv_pmos w=28u l=0.2u ng=14
 
 * cascode bias copy, I_dac/2
 xmcas icas ndac vdd vdd sg13_lv_pmos w=28u l=0.2u ng=14
+* switched cascode bias copies, I_dac/2 each; always on, so a mode change leaves ndac alone
+xmcash icash ndac vdd vdd sg13_lv_pmos w=28u l=0.2u ng=14
+xmcasl icasl ndac vdd vdd sg13_lv_pmos w=28u l=0.2u ng=14
 
 * replica copies, 15 I_dac each
 xmrepa1 irepa nrep vdd vdd sg13_lv_pmos w=28u l=0.2u ng=14

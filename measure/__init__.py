@@ -1,6 +1,6 @@
 from .errors import MeasureError
 from .noise import db10, noise_factor
-from .rf import rf_figures
+from .rf import gain_step, rf_figures
 from .sweep import band_max, band_min, band_values, require_cover, value_at
 from .twoport import (
     db20,

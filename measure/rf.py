@@ -13,23 +13,30 @@ SPAN = (0.5e9, 20e9)
 CENTRE = 5e9
 
 
-def rf_figures(folder):
-    """The rf bench figures from the drive and noise files in a run folder."""
-    folder = Path(folder)
+MODES = {"high": "", "low": "_low"}
 
-    # S-PARAMETERS
-    frequency, drive1 = read_drive(folder / "rf_drive1.txt")
-    frequency2, drive2 = read_drive(folder / "rf_drive2.txt")
+
+def mode_network(folder, mode):
+    """Frequency, S-parameters, and the NF sweep of one gain mode's files."""
+    folder = Path(folder)
+    tag = MODES[mode]
+    frequency, drive1 = read_drive(folder / f"rf_drive1{tag}.txt")
+    frequency2, drive2 = read_drive(folder / f"rf_drive2{tag}.txt")
     same_grid(frequency, frequency2, folder)
     network = s_network(frequency, drive1, drive2)
-    s11, s12, s21, s22 = s_parameters(network)
+    noise_frequency, inoise = read_noise(folder / f"rf_noise{tag}.txt")
+    return frequency, s_parameters(network), noise_frequency, db10(noise_factor(inoise))
 
-    # NOISE
-    noise_frequency, inoise = read_noise(folder / "rf_noise.txt")
-    nf_db = db10(noise_factor(inoise))
 
-    ac = f"AC sweep of {folder / 'rf_drive1.txt'}"
-    noise = f"noise sweep of {folder / 'rf_noise.txt'}"
+def rf_figures(folder, mode="high"):
+    """The rf bench figures of one gain mode from its drive and noise files in a run folder.
+    The low-gain figures carry the suffix _low."""
+    folder = Path(folder)
+    tag = MODES[mode]
+    frequency, (s11, s12, s21, s22), noise_frequency, nf_db = mode_network(folder, mode)
+
+    ac = f"AC sweep of {folder / f'rf_drive1{tag}.txt'}"
+    noise = f"noise sweep of {folder / f'rf_noise{tag}.txt'}"
     figures = {
         "s21_min_db": band_min(frequency, db20(s21), *BAND, ac),
         "s11_max_db": band_max(frequency, db20(s11), *BAND, ac),
@@ -41,7 +48,28 @@ def rf_figures(folder):
         "nf_max_db": band_max(noise_frequency, nf_db, *BAND, noise),
         "nf_5g_db": value_at(noise_frequency, nf_db, CENTRE, noise),
     }
+    if mode == "low":
+        figures = {name.replace("_db", "_low_db") if name.endswith("_db") else name + "_low": value
+                   for name, value in figures.items()}
 
+    for name, value in figures.items():
+        if math.isnan(value):
+            raise MeasureError(f"{folder}: {name} is not a number")
+    return figures
+
+
+def gain_step(folder):
+    """S21 of high gain minus S21 of low gain, lowest and highest over the band."""
+    folder = Path(folder)
+    frequency, (_, _, s21_high, _), _, _ = mode_network(folder, "high")
+    frequency_low, (_, _, s21_low, _), _, _ = mode_network(folder, "low")
+    same_grid(frequency, frequency_low, folder)
+    step = db20(s21_high) - db20(s21_low)
+    ac = f"AC sweeps of both gain modes in {folder}"
+    figures = {
+        "step_min_db": band_min(frequency, step, *BAND, ac),
+        "step_max_db": band_max(frequency, step, *BAND, ac),
+    }
     for name, value in figures.items():
         if math.isnan(value):
             raise MeasureError(f"{folder}: {name} is not a number")

@@ -6,7 +6,7 @@
 module carrier_lna_model(rfin, rfout);
     inout rfin, rfout;
     electrical rfin, rfout;
-    electrical cn, g, gi, s, d, tn, ol;
+    electrical cn, g, gi, s, d, tn, ol, nn, xn;
     branch (s) coil_s;
     branch (d) coil_d;
     electrical gnd;
@@ -41,11 +41,20 @@ module carrier_lna_model(rfin, rfout);
     parameter real theta  = 0    from [0:inf);
     parameter real v_gs0  = 0.68 from (-inf:inf);  // M1's bias
     parameter real gm_dc  = 30m  from (0:inf);     // slope of the fitted law at v_gs0
-    // the core's current against its drain voltage below the knee, 1 - exp(-v / v_k),
+    // the core's current against its drain voltage below the knee, 1 - exp(-(v - v_0) / v_k),
     // with v_k growing as (i / i_bias)^k_slope
     parameter real v_d0    = 1.17 from (0:inf);    // drain bias
     parameter real v_k     = 0.1  from (0:inf);
     parameter real k_slope = 0    from [0:1];
+    parameter real v_0     = 0    from [0:inf);   // where the drain's current crosses zero
+
+    // CASCODE AND GAIN STEP
+    // M1's signal current reaches the drain through the cascode node's pole tau_x, scaled
+    // by steer (about 1 in high gain, a quarter in low gain, where M3 takes the rest to the
+    // AC ground). i_c2 is the cascodes' own drain noise (A^2/Hz).
+    parameter real steer  = 1    from (0:inf);
+    parameter real tau_x  = 0    from [0:inf);
+    parameter real i_c2   = 0    from [0:inf);
 
     // DRAIN TANK AND TAP
     parameter real c_d    = 0    from [0:inf);  // shunt at the drain
@@ -60,7 +69,7 @@ module carrier_lna_model(rfin, rfout);
     parameter real c_out  = 0    from [0:inf);  // shunt at rfout
     parameter real r_out  = 2k   from (0:inf);
 
-    real four_kt, v_gs, v_ch, i_bias, i_ch, v_knee, clamp;
+    real four_kt, v_gs, v_ch, i_bias, i_ch, v_knee, clamp, i_m1;
 
     analog function real softplus;
         input x;
@@ -111,9 +120,17 @@ module carrier_lna_model(rfin, rfout);
         i_bias = channel(v_gs0, i_spec, v_t, n_sub, theta, $vt);
         i_ch = i_bias + gm / gm_dc * (channel(v_gs0 + v_ch, i_spec, v_t, n_sub, theta, $vt) - i_bias);
         v_knee = v_k * pow(max(i_ch / i_bias, 0.05), k_slope);
-        clamp = (1 - limexp(-(v_d0 + V(d)) / v_knee)) / (1 - exp(-v_d0 / v_k));
-        I(d, s) <+ i_ch * clamp - i_bias - gmb * V(s);
-        I(d, s) <+ white_noise(four_kt * gamma * gm, "channel");
+        clamp = (1 - limexp(-(v_d0 - v_0 + V(d)) / v_knee)) / (1 - exp(-(v_d0 - v_0) / v_k));
+        i_m1 = i_ch * clamp - i_bias - gmb * V(s) + V(nn);
+        I(nn) <+ V(nn);
+        I(nn) <+ white_noise(four_kt * gamma * gm, "channel");
+
+        // M1's current leaves the source whole; the drain takes steer of it after the
+        // cascode node's pole, and the rest returns to the AC ground
+        I(xn) <+ V(xn) + tau_x * ddt(V(xn)) - i_m1;
+        I(d, s) <+ steer * V(xn);
+        I(s) <+ -(i_m1 - steer * V(xn));
+        I(d) <+ white_noise(i_c2, "cascode");
 
         // drain tank, to the AC ground of the supply
         I(d) <+ c_d * ddt(V(d)) + g_d * V(d);

@@ -13,12 +13,13 @@ from test_measure_circuits import (
     SPAN_GRID,
     drive_voltages,
     input_noise,
+    matched_attenuator,
     write_circuit_run,
     write_drive,
     write_noise,
 )
 
-from measure import MeasureError, read_drive, read_noise, rf_figures
+from measure import MeasureError, gain_step, read_drive, read_noise, rf_figures
 
 RF_POST = REPOSITORY / "benches" / "rf_post.py"
 NAMES = [
@@ -32,10 +33,23 @@ NAMES = [
     "nf_max_db",
     "nf_5g_db",
 ]
+NAMES = NAMES + [name.replace("_db", "_low_db") if name.endswith("_db") else name + "_low" for name in NAMES]
+NAMES += ["step_min_db", "step_max_db"]
+RUN_FILES = ("rf_drive1.txt", "rf_drive2.txt", "rf_noise.txt")
+
+
+def write_low_gain(folder, elements):
+    """The low-gain mode's files of a circuit, beside the high-gain ones."""
+    other = write_circuit_run(folder / "low", elements)
+    for name in RUN_FILES:
+        (other / name).replace(folder / name.replace(".txt", "_low.txt"))
+    (folder / "low").rmdir()
+    return folder
 
 
 def good_run(folder):
-    return write_circuit_run(folder, SERIES_SHUNT)
+    write_circuit_run(folder, SERIES_SHUNT)
+    return write_low_gain(folder, matched_attenuator(4.0))
 
 
 def rf_post(*arguments, signoff_dir=None):
@@ -339,6 +353,8 @@ def test_rf_post_prints_every_figure(tmp_path):
 def test_rf_post_reads_signoff_dir(tmp_path):
     folder = tmp_path / "run"
     shutil.copytree(SERIES_SHUNT_CASE, folder)
+    for name in RUN_FILES:
+        shutil.copy(folder / name, folder / name.replace(".txt", "_low.txt"))
     result = rf_post(signoff_dir=folder)
     assert result.returncode == 0, result.stderr
     assert printed_figures(result.stdout)["nf_max_db"] == pytest.approx(4.5939, abs=1e-4)
@@ -359,3 +375,34 @@ def test_rf_post_on_empty_folder_fails(tmp_path):
 def test_reader_rejects_directory(tmp_path):
     with pytest.raises(MeasureError):
         read_noise(tmp_path)
+
+
+# BOTH GAIN MODES
+
+def test_gain_step_of_two_attenuators(tmp_path):
+    write_circuit_run(tmp_path, matched_attenuator(2.0))
+    write_low_gain(tmp_path, matched_attenuator(8.0))
+    step = gain_step(tmp_path)
+    assert step["step_min_db"] == pytest.approx(20 * np.log10(4.0), abs=1e-6)
+    assert step["step_max_db"] == pytest.approx(20 * np.log10(4.0), abs=1e-6)
+    low = rf_figures(tmp_path, "low")
+    assert low["s21_min_low_db"] == pytest.approx(-20 * np.log10(8.0), abs=1e-6)
+    assert set(low) == set(NAMES[9:18])
+
+
+@pytest.mark.parametrize("name", RUN_FILES)
+def test_rf_post_fails_without_a_low_gain_file(name, tmp_path):
+    folder = good_run(tmp_path)
+    (folder / name.replace(".txt", "_low.txt")).unlink()
+    result = rf_post(folder)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert name.replace(".txt", "_low.txt") + ": missing file" in result.stderr
+
+
+def test_rf_post_writes_both_touchstone_files(tmp_path):
+    folder = good_run(tmp_path)
+    result = rf_post(folder)
+    assert result.returncode == 0, result.stderr
+    assert "high gain" in (folder / "carrier_lna.s2p").read_text()
+    assert "low gain" in (folder / "carrier_lna_low.s2p").read_text()

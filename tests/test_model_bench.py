@@ -99,6 +99,18 @@ def test_knee_fit_recovers_the_clamp_and_its_growth():
     assert flat["v_k"] == pytest.approx(0.08, rel=0.02) and flat["k_slope"] == pytest.approx(0.0, abs=0.02)
 
 
+def test_knee_fit_finds_where_a_reversing_current_crosses_zero():
+    # low gain: below about 0.4 V the drain's current reverses, fed by M3 through x
+    voltage = np.arange(0.02, 1.17 + 1e-9, 0.005)
+    sweeps = {}
+    for index, step in enumerate(model.KNEE_GATES):
+        current = 0.9e-3 * (1 + 6 * step)
+        sweeps[f"knee{index}"] = (voltage, current * (1 - np.exp(-(voltage - 0.4) / 0.06)))
+    fit = model.fit_knee(sweeps, 1.17)
+    assert fit["v_0"] == pytest.approx(0.4, abs=0.005)
+    assert fit["v_k"] == pytest.approx(0.06, rel=0.05)
+
+
 def test_knee_fit_needs_a_sweep_from_near_zero():
     sweeps = knee_family(0.11, 0.25)
     voltage, current = sweeps["knee1"]
@@ -132,7 +144,7 @@ def fake_bursts(monkeypatch):
     """Bursts through a soft limiter, and the powers asked for."""
     asked = []
 
-    def burst(environment, folder, code, power, index):
+    def burst(environment, folder, code, power, index, mode):
         asked.append(power)
         return 14.0 + soft_limiter_sweep(LIMIT_DBM, np.array([power]))[0, 2]
 
@@ -156,3 +168,29 @@ def test_bursts_that_never_bracket_fail(monkeypatch):
     fake_bursts(monkeypatch)
     with pytest.raises(model.BenchError):
         model.transistor_compression({}, None, 29, -30.0)
+
+
+# LOW GAIN
+
+def low_gain_case(monkeypatch, ratio):
+    """A high-gain set and a low-gain core whose drain takes ratio of the high-gain share."""
+    high = {key: float(index + 1) for index, key in enumerate(model.M1_KEYS)}
+    high["share"] = 0.92 - 0.26j
+    low = {key: -1.0 for key in model.M1_KEYS} | {"c_d": 5e-14, "share": high["share"] * ratio}
+    monkeypatch.setattr(model, "parameters", lambda *arguments: dict(low))
+    high_values = {"id_noise": 2e-11}
+    values = {"id_noise": 1.5e-11}
+    return model.low_gain_parameters(high, high_values, values, {}, {}, {}, 27.0), high
+
+
+def test_low_gain_keeps_m1_and_takes_the_steered_share(monkeypatch):
+    p, high = low_gain_case(monkeypatch, 0.25 * np.exp(0.1j))
+    assert all(p[key] == high[key] for key in model.M1_KEYS)
+    assert p["i_c2"] == pytest.approx(1.5e-11 ** 2 - 0.25 ** 2 * 2e-11 ** 2)
+    assert p["c_d"] == 5e-14
+
+
+@pytest.mark.parametrize("ratio", [1.0, 0.01])
+def test_low_gain_outside_a_plausible_share_fails(monkeypatch, ratio):
+    with pytest.raises(model.BenchError, match="outside 0.05 to 0.95"):
+        low_gain_case(monkeypatch, ratio)
