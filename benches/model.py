@@ -89,6 +89,18 @@ def top_instances():
     return found
 
 
+def frame(folder):
+    """benches/frame.spice with the cells left out. ngspice lowercases the netlist, the
+    co-simulator's path too, so the logic is reached through a link in the run folder."""
+    link = folder / "sar_cosim.vvp"
+    if not link.is_symlink():
+        link.symlink_to(ROOT / "build/sar_cosim.vvp")
+    text = inline(ROOT / "benches/frame.spice", CELLS)
+    if text.count("$ROOT/build/sar_cosim.vvp") != 1:
+        raise BenchError("the frame does not name the co-simulator as $ROOT/build/sar_cosim.vvp once")
+    return text.replace("$ROOT/build/sar_cosim.vvp", "./sar_cosim.vvp")
+
+
 def run_ngspice(deck, name, folder):
     path = folder / f"{name}.sp"
     path.write_text(deck)
@@ -100,6 +112,8 @@ def run_ngspice(deck, name, folder):
         raise BenchError(f"ngspice exited {result.returncode} on {name}.sp, see {log}")
     for line in text.splitlines():
         if re.search(r"\berror\b", line, re.IGNORECASE) and "error_" not in line.lower():
+            raise BenchError(f"{name}.sp: {line.strip()}")
+        if "Unable to open" in line or "mismatched XSPICE/co-simulator" in line:
             raise BenchError(f"{name}.sp: {line.strip()}")
     return text
 
@@ -189,6 +203,10 @@ meas tran v_code5 find v(code5) at=0.98u
 let code = (v_code0 gt vhalf) + 2*(v_code1 gt vhalf) + 4*(v_code2 gt vhalf) + 8*(v_code3 gt vhalf) + 16*(v_code4 gt vhalf) + 32*(v_code5 gt vhalf)
 set code_found = $&code
 print code
+meas tran v_done find v(done) at=0.98u
+if v_done lt vhalf
+  echo ERROR: the search had not ended at 0.98 us
+end
 
 """ + hold("$code_found") + BIAS.format(suffix="") + SMALL_SIGNAL + """
 
@@ -200,9 +218,7 @@ print code
 
 
 def amplifier(environment, folder):
-    frame = inline(ROOT / "benches/frame.spice", CELLS)
-    frame = frame.replace("$ROOT", str(ROOT))
-    deck = "carrier-lna model bench: the transistors at their searched code\n" + head(environment) + frame + AMPLIFIER_CONTROL
+    deck = "carrier-lna model bench: the transistors at their searched code\n" + head(environment) + frame(folder) + AMPLIFIER_CONTROL
     text = run_ngspice(deck, "amplifier", folder)
     names = ["code", "code_held"]
     for suffix in ("", "_low"):
@@ -606,11 +622,10 @@ wrdata burst{tag}{index}.txt v(p2)
 
 def transistor_burst(environment, folder, code, power, index, mode):
     """Gain of the transistors for one 5 GHz burst from the held bias in one gain mode."""
-    frame = inline(ROOT / "benches/frame.spice", CELLS).replace("$ROOT", str(ROOT))
     held = hold(int(code), f"emf_tone={emf_of(power):.6g}", "t_tone=0", f"gain_low={int(mode == 'low')}")
     tag = "" if mode == "high" else f"_{mode}"
     control = BURST_CONTROL.format(hold=held, stop=BURST, index=index, tag=tag)
-    deck = f"carrier-lna model bench: a {power:g} dBm tone through the transistors in {mode} gain\n" + head(environment) + frame + control
+    deck = f"carrier-lna model bench: a {power:g} dBm tone through the transistors in {mode} gain\n" + head(environment) + frame(folder) + control
     text = run_ngspice(deck, f"burst{tag}{index}", folder)
     printed(text, ["code_held"], f"burst{tag}{index}.sp")
     (output,) = output_of(folder / f"burst{tag}{index}.txt", [FREQUENCY], PERIODS / FREQUENCY)

@@ -194,3 +194,26 @@ def test_low_gain_keeps_m1_and_takes_the_steered_share(monkeypatch):
 def test_low_gain_outside_a_plausible_share_fails(monkeypatch, ratio):
     with pytest.raises(model.BenchError, match="outside 0.05 to 0.95"):
         low_gain_case(monkeypatch, ratio)
+
+
+# CO-SIMULATOR
+
+def test_frame_reaches_the_logic_through_a_link(tmp_path):
+    # ngspice lowercases the netlist, so an absolute path with capitals would not open
+    text = model.frame(tmp_path)
+    assert "./sar_cosim.vvp" in text and "$ROOT" not in text
+    assert (tmp_path / "sar_cosim.vvp").resolve() == (model.ROOT / "build/sar_cosim.vvp").resolve()
+    model.frame(tmp_path)
+
+
+def test_a_co_simulator_that_does_not_open_fails(tmp_path, monkeypatch):
+    class Done:
+        returncode = 0
+
+    def fake_run(command, cwd, stdout, stderr):
+        stdout.write("/tmp/ciG/main/build/sar_cosim.vvp: Unable to open input file.\ncode = 0\n")
+        return Done()
+
+    monkeypatch.setattr(model.subprocess, "run", fake_run)
+    with pytest.raises(model.BenchError, match="Unable to open"):
+        model.run_ngspice("deck\n", "amplifier", tmp_path)
