@@ -7,22 +7,23 @@ carrier-lna gain step: search, then a -20 dBm 5 GHz tone while gain_low is raise
 
 * TONE IN WINDOWS
 * A continuous tone over the 1.1 us of both edges took about 2 s of CPU a nanosecond, so the
-* tone is on across each edge and again from 6 ns before each reading 500 ns later. It comes
-* in as the Norton equivalent of port 1's source: -20 dBm available is 63.2 mV peak EMF
-* behind the port's own 50 ohm.
-vwindow window 0 pwl(0 0 1.090u 0 1.0905u 1 1.115u 1 1.1155u 0
-+ 1.594u 0 1.5945u 1 1.6045u 1 1.605u 0
-+ 1.690u 0 1.6905u 1 1.715u 1 1.7155u 0
-+ 2.194u 0 2.1945u 1 2.2045u 1 2.205u 0)
+* tone is on across each edge and again for each reading 500 ns later, each time from 4 ns
+* before the reading. It comes in as the Norton equivalent of port 1's source: -20 dBm
+* available is 63.2 mV peak EMF behind the port's own 50 ohm.
+vwindow window 0 pwl(0 0 1.092u 0 1.0925u 1 1.101u 1 1.1015u 0
++ 1.596u 0 1.5965u 1 1.602u 1 1.6025u 0
++ 1.692u 0 1.6925u 1 1.701u 1 1.7015u 0
++ 2.196u 0 2.1965u 1 2.202u 1 2.2025u 0)
 btone 0 p1 i = 63.2m/50*sin(6.283185307*5g*time)*v(window)
 
 .save v(p2) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(l.xdut.xls.l1)
 
 .control
-* the windows' readings are taken against one another, so reltol 1e-3 serves; trap, as
-* Gear damps a 5 GHz tone
-option reltol=1e-3 method=trap
-tran 0.2n 2.204u
+* the windows' readings are taken against one another, so reltol 1e-3 and Gear's damping
+* of the tone serve. With trapezoidal integration the search's rejected steps once reached
+* back past the logic's last event (time reversal in the co-simulator) at slow_hot.
+option reltol=1e-3
+tran 0.2n 2.203u
 let vhalf = vsupply/2
 meas tran v_code0 find v(code0) at=1.05u
 meas tran v_code1 find v(code1) at=1.05u
@@ -55,10 +56,10 @@ let step_db = 20*log10(out_high/out_low)
 * the current in Ls over the 2 ns before each window, where no tone is on: with the tone,
 * high gain's drain swing clips M1's peaks and lowers its mean by about 1.4 % at typical,
 * which is the signal's own effect and no shift of the bias; with the tone, for the notes
-meas tran i_high avg i(l.xdut.xls.l1) from=1.088u to=1.090u
-meas tran i_rise avg i(l.xdut.xls.l1) from=1.592u to=1.594u
-meas tran i_low avg i(l.xdut.xls.l1) from=1.688u to=1.690u
-meas tran i_fall avg i(l.xdut.xls.l1) from=2.192u to=2.194u
+meas tran i_high avg i(l.xdut.xls.l1) from=1.090u to=1.092u
+meas tran i_rise avg i(l.xdut.xls.l1) from=1.594u to=1.596u
+meas tran i_low avg i(l.xdut.xls.l1) from=1.690u to=1.692u
+meas tran i_fall avg i(l.xdut.xls.l1) from=2.194u to=2.196u
 let current_rise_pct = 100*(i_rise/i_high - 1)
 let current_fall_pct = 100*(i_fall/i_low - 1)
 let m1_ma = 1e3*i_high

@@ -609,8 +609,9 @@ BURST_CONTROL = """
 .csparam vsupply={{vdd}}
 .control
 {hold}print code_held
-* Gear's damping at 5 GHz costs 0.1 dB of small-signal gain at this step, trap none
-option method=trap
+* Gear's damping at 5 GHz costs 0.1 dB of small-signal gain at this step, trap none;
+* reltol 1e-3 moves a burst's gain by 0.02 dB at most against 1e-4, in two thirds of the time
+option method=trap reltol=1e-3
 tran 1p {stop:g} 0 5p
 set wr_singlescale
 set wr_vecnames
