@@ -14,6 +14,7 @@ matplotlib.use("Agg")
 
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+import skrf  # noqa: E402
 from matplotlib.lines import Line2D  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,17 +24,12 @@ from measure import (  # noqa: E402
     MeasureError,
     band_max,
     band_min,
-    db10,
     db20,
-    noise_factor,
-    read_drive,
-    read_noise,
+    gain_step,
     rf_figures,
-    s_network,
-    s_parameters,
     value_at,
 )
-from measure.twoport import same_grid  # noqa: E402
+from measure.rf import MODES, mode_network  # noqa: E402
 
 CORNERS = ("typical", "slow_hot", "fast_cold", "slow_cold")
 COLOURS = {"typical": "tab:blue", "slow_hot": "tab:red", "fast_cold": "tab:green", "slow_cold": "tab:purple"}
@@ -50,10 +46,34 @@ FIGURE_SIZE = (7, 4)  # inches, at 100 dpi
 DPI = 100
 
 # figures that the rf post prints and the rows that judge them
-RF_ROWS = {"s21_band": "s21_min_db", "s11_band": "s11_max_db", "s22_band": "s22_max_db", "nf_band": "nf_max_db"}
+RF_ROWS = {
+    "s21_band": "s21_min_db",
+    "s11_band": "s11_max_db",
+    "s22_band": "s22_max_db",
+    "nf_band": "nf_max_db",
+    "rollett_k": "k_min",
+    "stability_mu": "mu_min",
+    "s11_band_low": "s11_max_low_db",
+    "nf_band_low": "nf_max_low_db",
+    "rollett_k_low": "k_min_low",
+    "stability_mu_low": "mu_min_low",
+    "gain_step_min": "step_min_db",
+    "gain_step_max": "step_max_db",
+}
 
 # figures that the rf post prints with no row, checked against its log
-RF_UNJUDGED = ("s12_max_db", "s21_5g_db")
+RF_UNJUDGED = (
+    "s12_max_db",
+    "s21_5g_db",
+    "nf_5g_db",
+    "s21_min_low_db",
+    "s22_max_low_db",
+    "s12_max_low_db",
+    "s21_5g_low_db",
+    "nf_5g_low_db",
+)
+
+TOUCHSTONE = {"high": "carrier_lna.s2p", "low": "carrier_lna_low.s2p"}
 
 # IN-BAND TABLE: words, curve, and the reduction over 4.8 to 5.2 GHz
 BAND_ROWS = [
@@ -63,6 +83,10 @@ BAND_ROWS = [
     ("S21 at 5 GHz", "s21", "centre"),
     ("S12, highest", "s12", "max"),
     ("S22, highest", "s22", "max"),
+]
+STEP_ROWS = [
+    ("S21 step, high minus low gain, smallest", "min"),
+    ("S21 step, high minus low gain, largest", "max"),
 ]
 
 # ROW NAMES FOR THE TABLE
@@ -79,6 +103,19 @@ SHORT = {
     "supply_power": "supply power after calibration",
     "model_agreement": "model S21 at 5 GHz minus transistor S21",
     "model_p1db_error": "model input P1dB at 5 GHz minus the transistors'",
+    "gain_step_min": "gain step, S21 high minus low gain, smallest from 4.8 to 5.2 GHz",
+    "gain_step_max": "gain step, S21 high minus low gain, largest from 4.8 to 5.2 GHz",
+    "s11_band_low": "S11 in low gain, highest from 4.8 to 5.2 GHz",
+    "nf_band_low": "noise figure in low gain, highest from 4.8 to 5.2 GHz",
+    "rollett_k_low": "Rollett K in low gain, lowest from 0.5 to 20 GHz",
+    "stability_mu_low": "mu in low gain, lowest from 0.5 to 20 GHz",
+    "mode_settle_rise": "output 500 ns after gain_low rises, against settled low gain",
+    "mode_settle_fall": "output 500 ns after gain_low falls, against high gain before the rise",
+    "mode_current_rise": "M1 bias current 494 ns after gain_low rises",
+    "mode_current_fall": "M1 bias current 494 ns after gain_low falls",
+    "mode_code_held": "held code's change over both mode changes",
+    "input_p1db_low": "input P1dB at 5 GHz in low gain, transistors",
+    "model_p1db_error_low": "model input P1dB at 5 GHz minus the transistors', low gain",
     "nf_typical_stretch": "noise figure, highest from 4.8 to 5.2 GHz",
     "amplifies_typical": "gain of a 5 GHz tone after calibration, transient",
     "loop_locks": "searched code with done asserted",
@@ -103,6 +140,9 @@ COMMAND_SOURCES = {
     "sar_flow": "routed layout (OpenROAD)",
     "lu_b": "drawn layout (layout/lu_b.py)",
 }
+
+# figures of a command bench that come from the transistors rather than the model
+TRANSISTOR_FIGURES = {"model.p1db_transistor_low_dbm": "tone bursts in the model bench"}
 
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 LOG_LINE = re.compile(rf"\s*(\w+)\s*=\s*({NUMBER})\s*")
@@ -272,19 +312,55 @@ def load_run(run, name):
 
 # S-PARAMETERS AND NOISE
 
+def read_touchstone(path, corner, mode):
+    """The network of a Touchstone file that the rf post wrote for this corner and gain mode."""
+    text = read_text(path)
+    if f"rf bench of carrier-lna at corner {corner}, {mode} gain," not in text.partition("\n")[0]:
+        raise DatasheetError(f"{path}: first line does not name corner {corner} in {mode} gain")
+    try:
+        return skrf.Network(str(path)), text
+    except ValueError as error:
+        raise DatasheetError(f"{path}: unreadable Touchstone file ({error})") from None
+
+
 def read_rf(run):
-    """S-parameters and noise figure at each corner, checked against the sign-off's figures."""
+    """S-parameters from each corner's Touchstone files and noise figure, in both gain modes, checked
+    against the drive files that the sign-off's figures came from."""
     values = run[TOP]["values"]
-    curves = {}
+    curves = {mode: {} for mode in MODES}
+    files = {}
     for corner in CORNERS:
         folder = run[TOP]["folder"] / "spec" / "rf" / corner
+        figures = {}
+        for mode in MODES:
+            path = folder / TOUCHSTONE[mode]
+            network, text = read_touchstone(path, corner, mode)
+            try:
+                frequency, drive, noise_frequency, nf = mode_network(folder, mode)
+                figures |= rf_figures(folder, mode)
+            except MeasureError as error:
+                raise DatasheetError(str(error)) from None
+
+            # the plotted file must hold the network of the drive files
+            s11, s12, s21, s22 = (network.s[:, row, column] for row, column in ((0, 0), (0, 1), (1, 0), (1, 1)))
+            same = len(network.f) == len(frequency) and np.allclose(network.f, frequency, rtol=1e-9, atol=1e3)
+            for mine, theirs in zip((s11, s12, s21, s22), drive):
+                same = same and np.allclose(mine, theirs, rtol=1e-6, atol=1e-9)
+            if not same:
+                raise DatasheetError(f"{path}: does not hold the network of the drive files beside it")
+
+            curves[mode][corner] = {
+                "frequency": frequency,
+                "s11": db20(s11),
+                "s21": db20(s21),
+                "s12": db20(s12),
+                "s22": db20(s22),
+                "noise_frequency": noise_frequency,
+                "nf": nf,
+            }
+            files[(mode, corner)] = (path, text)
         try:
-            frequency, drive1 = read_drive(folder / "rf_drive1.txt")
-            frequency2, drive2 = read_drive(folder / "rf_drive2.txt")
-            same_grid(frequency, frequency2, folder)
-            s11, s12, s21, s22 = s_parameters(s_network(frequency, drive1, drive2))
-            noise_frequency, inoise = read_noise(folder / "rf_noise.txt")
-            figures = rf_figures(folder)
+            figures |= gain_step(folder)
         except MeasureError as error:
             raise DatasheetError(str(error)) from None
 
@@ -304,28 +380,7 @@ def read_rf(run):
         for figure in RF_UNJUDGED:
             if not math.isclose(printed[figure], figures[figure], rel_tol=1e-4, abs_tol=1e-4):
                 raise DatasheetError(f"{post}: {figure} is {printed[figure]:.6g}, the drive files give {figures[figure]:.6g}")
-
-        curves[corner] = {
-            "frequency": frequency,
-            "s11": db20(s11),
-            "s21": db20(s21),
-            "s12": db20(s12),
-            "s22": db20(s22),
-            "noise_frequency": noise_frequency,
-            "nf": db10(noise_factor(inoise)),
-        }
-    return curves
-
-
-def read_touchstone(run):
-    files = {}
-    for corner in CORNERS:
-        path = run[TOP]["folder"] / "spec" / "rf" / corner / "carrier_lna.s2p"
-        text = read_text(path)
-        if f"rf bench of carrier-lna at corner {corner}," not in text.partition("\n")[0]:
-            raise DatasheetError(f"{path}: first line does not name corner {corner}")
-        files[corner] = (path, text)
-    return files
+    return curves, files
 
 
 def band_figures(curves):
@@ -349,15 +404,41 @@ def band_figures(curves):
     return figures
 
 
-def band_table(curves, where):
-    figures = band_figures(curves)
+def step_figures(curves, values):
+    """S21 of high gain minus low gain, smallest and largest in band, checked against the step rows."""
+    figures = {}
+    for corner in CORNERS:
+        high, low = curves["high"][corner], curves["low"][corner]
+        if not np.array_equal(high["frequency"], low["frequency"]):
+            raise DatasheetError(f"S-parameters at {corner}: the gain modes are on different grids")
+        step = high["s21"] - low["s21"]
+        where = f"S21 step at {corner}"
+        try:
+            smallest = band_min(high["frequency"], step, *BAND, where)
+            largest = band_max(high["frequency"], step, *BAND, where)
+        except MeasureError as error:
+            raise DatasheetError(str(error)) from None
+        for (words, kind), value, row in zip(STEP_ROWS, (smallest, largest), ("gain_step_min", "gain_step_max")):
+            entry = values[row][corner][0]["value"]
+            if not math.isclose(value, entry, rel_tol=1e-4, abs_tol=1e-4):
+                raise DatasheetError(f"{where}: {kind} {value:.6g} from the Touchstone files, values.csv has {entry:.6g} for {row}")
+            figures[(words, corner)] = value
+    return figures
+
+
+def band_table(curves, where, mode="high", steps=None):
+    figures = band_figures(curves) | (steps or {})
+    heading = {
+        "high": f"In band, 4.8 to 5.2 GHz, at each corner after its own search ({where}):",
+        "low": f"The same in low gain (gain_low high) at the same held code, with the step from high gain ({where}):",
+    }
     lines = [
-        f"In band, 4.8 to 5.2 GHz, at each corner after its own search ({where}):",
+        heading[mode],
         "",
         "| S-parameter | unit | " + " | ".join(CORNERS) + " |",
         "|---|---|" + "---|" * len(CORNERS),
     ]
-    for words, _, _ in BAND_ROWS:
+    for words in [words for words, _, _ in BAND_ROWS] + [words for words, _ in STEP_ROWS] * bool(steps):
         # rounded to the post's six digits first, so a figure that the table above also has reads the same
         cells = [f"{float(f'{figures[(words, corner)]:.6g}'):.2f}" for corner in CORNERS]
         lines.append(f"| {words} | dB | " + " | ".join(cells) + " |")
@@ -421,43 +502,124 @@ def read_sweep(path):
     return table
 
 
-LARGE_SIGNAL = ("p1db_in_dbm", "p1db_transistor_dbm", "p1db_error_db", "iip3_in_dbm")
+# model bench figures in each gain mode, in the large-signal table's order
+LARGE_SIGNAL = {
+    "high": ("p1db_in_dbm", "p1db_transistor_dbm", "p1db_error_db", "iip3_in_dbm", "s21_error_db"),
+    "low": ("p1db_low_in_dbm", "p1db_transistor_low_dbm", "p1db_error_low_db", "iip3_low_in_dbm", "s21_error_low_db"),
+}
+LARGE_SIGNAL_WORDS = ("input P1dB, model", "input P1dB, transistors", "P1dB, model minus transistors",
+                      "input IP3, model", "S21, model minus transistors")
+SWEEP_FILES = {"high": ("model_sweep.txt", "transistor_sweep.txt"), "low": ("model_sweep_low.txt", "transistor_sweep_low.txt")}
+
+
+def check_bench_rows(run, bench, corner, figures, where):
+    """A bench's printed figures against the values of every row that reads them, and whether
+    the sign-off took those rows as measured."""
+    measured = True
+    for row in run[TOP]["config"]["rows"]:
+        kind, _, figure = row["figure"].partition(".")
+        if kind != bench or figure not in figures:
+            continue
+        if run[TOP]["table"][row["name"]]["status"] == "not measured":
+            measured = False
+            continue
+        entries = run[TOP]["values"].get(row["name"], {}).get(corner)
+        if not entries or len(entries) != 1:
+            raise DatasheetError(f"{TOP} values.csv: no single {row['name']} figure at {corner}")
+        if not math.isclose(entries[0]["value"], figures[figure], rel_tol=1e-4, abs_tol=1e-4):
+            raise DatasheetError(
+                f"{where}: {figure} is {figures[figure]:.6g}, values.csv has {entries[0]['value']:.6g} for {row['name']}"
+            )
+    return measured
 
 
 def read_compression(run):
     folder = run[TOP]["folder"] / "spec" / "model"
-    sweeps = {}
+    sweeps = {mode: {} for mode in MODES}
     for corner in CORNERS:
-        table = read_sweep(folder / corner / "model_sweep.txt")
-        bursts = read_sweep(folder / corner / "transistor_sweep.txt")
-        figures = log_figures(folder / corner / "command.log", LARGE_SIGNAL)
-        for name, sweep in (("p1db_in_dbm", table), ("p1db_transistor_dbm", bursts)):
-            if not sweep[0, 0] <= figures[name] <= sweep[-1, 0]:
-                raise DatasheetError(f"{folder / corner}: {name} {figures[name]:g} dBm lies outside its sweep")
-        sweeps[corner] = {"table": table, "bursts": bursts, "p1db": figures["p1db_in_dbm"], "figures": figures}
+        log = folder / corner / "command.log"
+        figures = log_figures(log, [name for names in LARGE_SIGNAL.values() for name in names])
+        check_bench_rows(run, "model", corner, figures, log)
+        for mode in MODES:
+            model_name, transistor_name = LARGE_SIGNAL[mode][:2]
+            table, bursts = (read_sweep(folder / corner / name) for name in SWEEP_FILES[mode])
+            for name, sweep in ((model_name, table), (transistor_name, bursts)):
+                if not sweep[0, 0] <= figures[name] <= sweep[-1, 0]:
+                    raise DatasheetError(f"{folder / corner}: {name} {figures[name]:g} dBm lies outside its sweep")
+            sweeps[mode][corner] = {
+                "table": table,
+                "bursts": bursts,
+                "p1db": figures[model_name],
+                "p1db_transistors": figures[transistor_name],
+                "figures": figures,
+            }
     return sweeps
 
 
 def large_signal_table(sweeps):
-    words = {
-        "p1db_in_dbm": "input P1dB, model",
-        "p1db_transistor_dbm": "input P1dB, transistors",
-        "p1db_error_db": "model minus transistors",
-        "iip3_in_dbm": "input IP3, model",
-    }
-    units = {"p1db_in_dbm": "dBm", "p1db_transistor_dbm": "dBm", "p1db_error_db": "dB", "iip3_in_dbm": "dBm"}
+    units = ("dBm", "dBm", "dB", "dBm", "dB")
     lines = [
         "At 5 GHz, from the model bench at each corner (the model's parameters come from block",
         "simulations of the extracted core at the searched code, and the transistors are the extracted",
         "core in 4 ns tone bursts at that code; IP3 from two tones at 4.95 and 5.05 GHz, -30 dBm each):",
         "",
+        "| figure | gain | unit | " + " | ".join(CORNERS) + " |",
+        "|---|---|---|" + "---|" * len(CORNERS),
+    ]
+    for mode in MODES:
+        for name, words, unit in zip(LARGE_SIGNAL[mode], LARGE_SIGNAL_WORDS, units):
+            values = [sweeps[mode][corner]["figures"][name] for corner in CORNERS]
+            cells = [f"{value:+.2f}" if unit == "dB" else f"{value:.1f}" for value in values]
+            lines.append(f"| {words} | {mode} | {unit} | " + " | ".join(cells) + " |")
+    return lines
+
+
+# MODE CHANGE
+
+MODE_FIGURES = (
+    ("settle_rise_db", "output 500 ns after gain_low rises, against settled low gain", "dB", "{:+.3f}"),
+    ("settle_fall_db", "output 500 ns after gain_low falls, against high gain", "dB", "{:+.3f}"),
+    ("step_db", "gain step of the tone, high minus low", "dB", "{:.2f}"),
+    ("current_rise_pct", "M1 bias current after the rise", "%", "{:+.3f}"),
+    ("current_fall_pct", "M1 bias current after the fall", "%", "{:+.3f}"),
+    ("tone_rise_pct", "M1 mean current with the tone, after the rise", "%", "{:+.2f}"),
+    ("tone_fall_pct", "M1 mean current with the tone, after the fall", "%", "{:+.2f}"),
+    ("m1_ma", "M1 bias current in high gain", "mA", "{:.3f}"),
+    ("code_moved", "change of the held code", "", "{:.0f}"),
+)
+
+
+def read_mode(run):
+    """The mode bench's figures at each corner, checked against its rows."""
+    folder = run[TOP]["folder"] / "spec" / "mode"
+    figures = {}
+    measured = True
+    for corner in CORNERS:
+        log = folder / corner / "run.log"
+        figures[corner] = log_figures(log, [name for name, _, _, _ in MODE_FIGURES])
+        measured &= check_bench_rows(run, "mode", corner, figures[corner], log)
+    return figures, measured
+
+
+def mode_table(figures, measured, where):
+    lines = [
+        f"Gain changes during reception, from the mode bench at each corner after its own search ({where}).",
+        "The bench applies a -20 dBm tone at 5 GHz, raises gain_low at 1.1 us and lowers it at 1.7 us.",
+        "Each output reading is taken 500 ns after its edge, and M1's bias current 494 ns after it, where",
+        "the tone is off:",
+        "",
         "| figure | unit | " + " | ".join(CORNERS) + " |",
         "|---|---|" + "---|" * len(CORNERS),
     ]
-    for name in LARGE_SIGNAL:
-        cells = [f"{sweeps[corner]['figures'][name]:+.2f}" if name == "p1db_error_db" else f"{sweeps[corner]['figures'][name]:.1f}"
-                 for corner in CORNERS]
-        lines.append(f"| {words[name]} | {units[name]} | " + " | ".join(cells) + " |")
+    for name, words, unit, style in MODE_FIGURES:
+        cells = [style.format(figures[corner][name]) for corner in CORNERS]
+        lines.append(f"| {words} | {unit} | " + " | ".join(cells) + " |")
+    if not measured:
+        lines += [
+            "",
+            "The sign-off took no value from the mode bench in this run, so its rows above are not measured.",
+            "These figures are the bench's own prints in the run's folders and are not judged.",
+        ]
     return lines
 
 
@@ -474,7 +636,7 @@ def corner_legend(axis, **options):
     return axis.legend(handles=handles, **options)
 
 
-def plot_sparams(curves, path, run_path, footer):
+def plot_sparams(curves, title, path, run_path, footer):
     figure, axis = plt.subplots(figsize=FIGURE_SIZE)
     styles = {"s21": "-", "s11": "--", "s22": ":"}
     for corner in CORNERS:
@@ -488,7 +650,7 @@ def plot_sparams(curves, path, run_path, footer):
     axis.set_ylim(max(low - 2, -50), 20)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("magnitude (dB)")
-    axis.set_title("S-parameters after calibration, 50 ohm")
+    axis.set_title(title)
     axis.grid(True, color="0.9")
     first = corner_legend(axis, loc="lower left", fontsize=8, title="corner", title_fontsize=8)
     axis.add_artist(first)
@@ -498,7 +660,7 @@ def plot_sparams(curves, path, run_path, footer):
     save(figure, path, run_path, footer)
 
 
-def plot_band(curves, limits, path, run_path, footer):
+def plot_band(curves, limits, mode, path, run_path, footer):
     figure, axes = plt.subplots(2, 2, figsize=FIGURE_SIZE, sharex=True)
     panels = {"s21": axes[0][0], "s12": axes[0][1], "s11": axes[1][0], "s22": axes[1][1]}
     for corner in CORNERS:
@@ -512,7 +674,7 @@ def plot_band(curves, limits, path, run_path, footer):
             axis.axhline(limits[name], color="black", linestyle="--", linewidth=1)
             low, high = axis.get_ylim()
             axis.set_ylim(min(low, limits[name] - 1), max(high, limits[name] + 1))
-        axis.set_title(f"|{name.upper()}| (dB)", fontsize=9)
+        axis.set_title(f"|{name.upper()}| (dB), {mode} gain", fontsize=9)
         axis.tick_params(labelsize=8)
         axis.grid(True, color="0.9")
     for axis in axes[1]:
@@ -525,20 +687,23 @@ def plot_band(curves, limits, path, run_path, footer):
     save(figure, path, run_path, footer)
 
 
-def plot_noise(curves, limit, path, run_path, footer):
-    figure, axis = plt.subplots(figsize=FIGURE_SIZE)
-    for corner in CORNERS:
-        axis.plot(curves[corner]["noise_frequency"] / 1e9, curves[corner]["nf"], "o-", color=COLOURS[corner],
-                  markersize=3, linewidth=1.2, label=corner)
-    axis.axhline(limit, color="black", linestyle="--", linewidth=1)
-    axis.annotate(f"limit {limit:g} dB", (BAND[0] / 1e9, limit), xytext=(4, -12), textcoords="offset points", fontsize=8)
-    axis.set_xlim(BAND[0] / 1e9 - 0.01, BAND[1] / 1e9 + 0.01)
-    axis.set_ylim(0, limit + 0.5)
-    axis.set_xlabel("frequency (GHz)")
-    axis.set_ylabel("noise figure (dB)")
-    axis.set_title("Noise figure after calibration")
-    axis.grid(True, color="0.9")
-    axis.legend(loc="lower right", fontsize=8, ncols=2)
+def plot_noise(curves, limits, path, run_path, footer):
+    figure, axes = plt.subplots(1, 2, figsize=FIGURE_SIZE, sharey=True)
+    for axis, mode in zip(axes, MODES):
+        for corner in CORNERS:
+            axis.plot(curves[mode][corner]["noise_frequency"] / 1e9, curves[mode][corner]["nf"], "o-",
+                      color=COLOURS[corner], markersize=3, linewidth=1.2, label=corner)
+        axis.axhline(limits[mode], color="black", linestyle="--", linewidth=1)
+        axis.annotate(f"limit {limits[mode]:g} dB", (BAND[0] / 1e9, limits[mode]), xytext=(4, -12),
+                      textcoords="offset points", fontsize=8)
+        axis.set_xlim(BAND[0] / 1e9 - 0.01, BAND[1] / 1e9 + 0.01)
+        axis.set_xlabel("frequency (GHz)")
+        axis.set_title(f"{mode.capitalize()} gain", fontsize=10)
+        axis.grid(True, color="0.9")
+    axes[0].set_ylim(0, max(limits.values()) + 0.5)
+    axes[0].set_ylabel("noise figure (dB)")
+    axes[1].legend(loc="lower right", fontsize=8, ncols=2)
+    figure.suptitle("Noise figure after calibration", fontsize=11)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     save(figure, path, run_path, footer)
 
@@ -575,7 +740,7 @@ def plot_calibration(points, limits, path, run_path, footer):
     save(figure, path, run_path, footer)
 
 
-def plot_compression(sweeps, path, run_path, footer):
+def plot_compression(sweeps, mode, path, run_path, footer):
     figure, (power_axis, gain_axis) = plt.subplots(1, 2, figsize=FIGURE_SIZE)
     for corner in CORNERS:
         table, bursts, p1db = sweeps[corner]["table"], sweeps[corner]["bursts"], sweeps[corner]["p1db"]
@@ -589,17 +754,21 @@ def plot_compression(sweeps, path, run_path, footer):
         axis.grid(True, color="0.9")
     power_axis.set_ylabel("output power (dBm)")
     gain_axis.set_ylabel("gain (dB)")
-    power_axis.set_title("Output power at 5 GHz", fontsize=10)
+    power_axis.set_title(f"Output power at 5 GHz, {mode} gain", fontsize=10)
     gain_axis.set_title("Gain at 5 GHz, near compression", fontsize=10)
-    gain_axis.set_xlim(-22, -6)
-    gain_axis.set_ylim(10, 15)
+
+    # the gain panel spans both P1dB figures of every corner and 4 dB below the small-signal gain
+    points = [sweeps[corner][name] for corner in CORNERS for name in ("p1db", "p1db_transistors")]
+    gains = [sweeps[corner]["table"][0, 2] for corner in CORNERS]
+    gain_axis.set_xlim(round(min(points)) - 7, round(max(points)) + 7)
+    gain_axis.set_ylim(round(min(gains)) - 4, round(max(gains)) + 1)
     corner_legend(gain_axis, loc="lower left", fontsize=8)
     marks = [
         Line2D([], [], color="0.6", label="model"),
         Line2D([], [], marker="o", linestyle="", color="0.6", markeredgecolor="black", label="model's input P1dB"),
         Line2D([], [], marker="x", linestyle="", color="0.3", markersize=7, markeredgewidth=1.5, label="transistors, tone bursts"),
     ]
-    power_axis.legend(handles=marks, loc="upper left", fontsize=8)
+    power_axis.legend(handles=marks, loc="lower right", fontsize=8)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     save(figure, path, run_path, footer)
 
@@ -663,9 +832,19 @@ def join(names):
     return ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else "".join(names)
 
 
+def top_netlist(run):
+    # the level above names its netlist "configured" once no cell is a schematic
+    extracted, schematic, _ = run[TOP]["netlists"]
+    if not extracted:
+        return "schematic"
+    return "extracted core" if schematic else "extracted layout"
+
+
 def source(run, config, row):
     bench = row["figure"].partition(".")[0]
     part = run[config]
+    if row["figure"] in TRANSISTOR_FIGURES:
+        return f"{top_netlist(run)}, {TRANSISTOR_FIGURES[row['figure']]}"
     if bench in COMMAND_SOURCES:
         return COMMAND_SOURCES[bench]
     if bench not in part["benches"] or "deck" not in part["benches"][bench]:
@@ -673,24 +852,29 @@ def source(run, config, row):
     netlists = {entry["netlist"] for entries in part["values"].get(row["name"], {}).values() for entry in entries}
     if len(netlists) > 1:
         raise DatasheetError(f"{config} values.csv: row {row['name']} mixes netlists {sorted(netlists)}")
-    extracted, schematic, _ = part["netlists"]
-
-    # the level above names its netlist "configured" once no cell is a schematic
     if config == TOP:
-        if not extracted:
-            return "schematic"
-        return "extracted core" if schematic else "extracted layout"
+        return top_netlist(run)
+    extracted = part["netlists"][0]
     if netlists <= {"layout"} and extracted:
         return f"extracted layout, signoff/{config}.toml"
     return f"schematic, signoff/{config}.toml"
 
 
-def figure_table(run, commit, band, large_signal):
+def read_pending():
+    """Keys of signoff/pending, each as a pattern in which only * is special."""
+    keys = []
+    for line in read_text(ROOT / "signoff" / "pending").splitlines():
+        if line.strip() and not line.lstrip().startswith("#"):
+            keys.append(re.compile(".*".join(map(re.escape, line.split()[0].split("*")))))
+    return keys
+
+
+def figure_table(run, commit, pending, tables):
     lines = [
         "| parameter | limit | unit | " + " | ".join(CORNERS) + " | status | figure from |",
         "|---|---|---|" + "---|" * len(CORNERS) + "---|---|",
     ]
-    sampled = False
+    sampled = listed = False
     for config in CONFIGS:
         part = run[config]
         for row in part["config"]["rows"]:
@@ -725,6 +909,9 @@ def figure_table(run, commit, band, large_signal):
             if table["status"] == "not measured" and entries:
                 raise DatasheetError(f"{config}: row {name} has values but table.md says not measured")
             status = table["status"].replace(" (stretch)", ", stretch goal")
+            if any(key.fullmatch(f"{config}:spec:{name}") for key in pending):
+                status += ", pending"
+                listed = True
             lines.append(
                 "| " + " | ".join([parameter, table["limit"], table["unit"], *cells, status, source(run, config, row)]) + " |"
             )
@@ -736,9 +923,11 @@ def figure_table(run, commit, band, large_signal):
     if sampled:
         notes.append("A row with mismatch samples shows the sample nearest its limit at each corner.")
         notes.append("")
-    notes += band + [""]
-    if large_signal:
-        notes += large_signal + [""]
+    if listed:
+        notes.append("A row marked pending is listed in signoff/pending with its reason.")
+        notes.append("")
+    for table in tables:
+        notes += table + [""]
     verdicts = ", ".join(f"{config} {run[config]['verdict']}" for config in CONFIGS)
     notes.append(f"Sign-off run at commit {commit}: {verdicts}.")
     return "\n".join(lines + notes)
@@ -783,37 +972,51 @@ def main(arguments):
     run = {}
     for config in CONFIGS:
         run[config] = load_run(run_folder, config)
-    curves = read_rf(run)
-    touchstone = read_touchstone(run)
+    curves, touchstone = read_rf(run)
     calibration = read_calibration(run)
     sweeps = read_compression(run) if model_expected(run) else None
+    changes, measured = read_mode(run)
     rows = {row["name"]: row for row in run[TOP]["config"]["rows"]}
-    noise_limit = rows["nf_band"]["max"]
+    noise_limits = {"high": rows["nf_band"]["max"], "low": rows["nf_band_low"]["max"]}
     spread_limits = row_limits(rows["gm_r_spread"])
-    band_limits = {"s21": rows["s21_band"]["min"], "s11": rows["s11_band"]["max"], "s22": rows["s22_band"]["max"]}
+    band_limits = {
+        "high": {"s21": rows["s21_band"]["min"], "s11": rows["s11_band"]["max"], "s22": rows["s22_band"]["max"]},
+        "low": {"s11": rows["s11_band_low"]["max"]},
+    }
     where = source(run, TOP, rows["s21_band"])
-    block = figure_table(run, commit, band_table(curves, where), large_signal_table(sweeps) if sweeps else None)
+    tables = [
+        band_table(curves["high"], where),
+        band_table(curves["low"], where, "low", step_figures(curves, run[TOP]["values"])),
+        mode_table(changes, measured, source(run, TOP, rows["mode_settle_rise"])),
+    ]
+    if sweeps:
+        tables.append(large_signal_table(sweeps))
+    block = figure_table(run, commit, read_pending(), tables)
     core = f"{where}, make signoff at commit {commit} ({run_path})"
-    model = f"{COMMAND_SOURCES['model']}, make signoff at commit {commit} ({run_path})"
+    model = f"model from the {where} (lines), {where} in bursts (crosses), make signoff at commit {commit} ({run_path})"
     markdown = markdown_lines(out / "datasheet.md")
 
     plots = out / "plots"
     sparams = out / "sparams"
     plots.mkdir(parents=True, exist_ok=True)
     sparams.mkdir(parents=True, exist_ok=True)
-    plot_sparams(curves, plots / "sparams.png", run_path, core)
-    plot_band(curves, band_limits, plots / "sparams_band.png", run_path, core)
-    plot_noise(curves, noise_limit, plots / "noise_figure.png", run_path, core)
+    titles = {"high": "S-parameters after calibration, 50 ohm", "low": "S-parameters in low gain after calibration, 50 ohm"}
+    for mode, tag in MODES.items():
+        plot_sparams(curves[mode], titles[mode], plots / f"sparams{tag}.png", run_path, core)
+        plot_band(curves[mode], band_limits[mode], mode, plots / f"sparams_band{tag}.png", run_path, core)
+    plot_noise(curves, noise_limits, plots / "noise_figure.png", run_path, core)
     plot_calibration(calibration, spread_limits, plots / "calibration.png", run_path, core)
-    if sweeps:
-        plot_compression(sweeps, plots / "compression.png", run_path, model)
-    else:
-        # a plot left from an earlier run would not match this table
-        (plots / "compression.png").unlink(missing_ok=True)
-        print("datasheet: compression.png not drawn, the configuration has no model bench and the run no spec/model")
-    for corner, (path, text) in touchstone.items():
-        origin = path.relative_to(run_folder)
-        (sparams / f"carrier_lna_{corner}.s2p").write_text(f"! {STAMP} from {run_path / origin}\n{text}")
+    for mode, tag in MODES.items():
+        if sweeps:
+            plot_compression(sweeps[mode], mode, plots / f"compression{tag}.png", run_path, model)
+        else:
+            # a plot left from an earlier run would not match this table
+            (plots / f"compression{tag}.png").unlink(missing_ok=True)
+            print(f"datasheet: compression{tag}.png not drawn, the configuration has no model bench and the run no spec/model")
+    for (mode, corner), (path, text) in touchstone.items():
+        if mode == "high":
+            origin = path.relative_to(run_folder)
+            (sparams / f"carrier_lna_{corner}.s2p").write_text(f"! {STAMP} from {run_path / origin}\n{text}")
     (out / "datasheet.md").write_text(fill_markdown(markdown, block))
     print(f"datasheet: {out} written from {run_path} at commit {commit}")
     return 0

@@ -9,7 +9,9 @@ either review, so the numbers in rows R1 to R11 and S1 are hand estimates that t
 measure. Rows R12 to R16 come from a later review of the first build, which read the netlists,
 benches and notes and ran short simulations to show each case. Rows R17 to R23 come from a review
 of the drawn core, which did the same on its extraction, and row R23m gathers its lesser findings.
-The runs named in the last column are those of the design notes.
+Rows G1 to G5 come from the review of the gain step's plan, worked with short decks on a merged
+extraction of the core at a fixed bias. The runs named in the last column are those of the
+design notes.
 
 .. list-table::
    :header-rows: 1
@@ -241,3 +243,51 @@ The runs named in the last column are those of the design notes.
      - The datasheet has each of them, every figure naming its run. doc/compression.md is
        generated from a clean commit.
      - doc/datasheet.md from run N, with the curves of runs T and C; run P
+   * - G1
+     - A steering cascode M3 of three times M2's width added beside M2 at x, off in high gain,
+       took S21 at 5 GHz from 14.62 to 13.08 dB and raised NF from 1.32 to 1.83 dB at typical.
+     - serious
+     - The step steers within the existing width. Three of M2's twelve cells always cascode
+       into the tank, nine are switched, and M3 is nine cells of the same kind with its drain
+       on vdd, each in the column above the M1 cell whose current it takes. M1 sees 192 um of
+       cascode in both modes.
+     - run G: s21_band, nf_band and every other row in high gain at every corner (S21 at least
+       12.47 dB, NF at most 1.88 dB); gain_step_min and gain_step_max (12.35 to 12.68 dB)
+   * - G2
+     - A low-gain NF of at most 5 dB cannot be reached by current steering, which gave 5.9 to
+       6.5 dB in the review's cases, because M2's and M3's noise reaches the drain whole
+       while the signal is divided by four.
+     - serious
+     - Row nf_band_low holds at most 7.5 dB at every corner, and the datasheet states the
+       mechanism.
+     - run G: nf_band_low (5.49 to 7.17 dB, slow_hot the highest)
+   * - G3
+     - With M3 added beside M2, low gain raised x from 0.457 to 0.551 V, so M1's current rose
+       4.7 % at the same code, and S11 moved from -9.61 to -6.68 dB.
+     - serious
+     - The split cascode keeps x and M1's bias in both modes. S11 is held in both modes by
+       rows, and the mode-change bench reads M1's bias before and 494 ns after each edge.
+     - run G: s11_band and s11_band_low (at most -12.14 and -13.65 dB); mode_current_rise and
+       mode_current_fall at every corner
+   * - G4
+     - The switched gate's impedance sets the step (11.57 dB with an ideal switch, 9.18 dB with
+       100 ohm at the gate), and a PMOS switch wide enough for 20 ohm, switching vcas, pulled
+       vcas from 1.081 to 0.822 V and sent M1's current to 3.66 mA for 181 ns.
+     - serious
+     - Each switched gate line (vcash for the nine M2 cells, vcasl for M3) has its own two-diode
+       stack, fed by its own PMOS copy of the DAC's cascode current, with its own rppd and
+       40 x 40 um cmim, about 12 ohm to vss at 5 GHz at the farthest gate by hand estimate.
+       The switch sits at the feed, a pull-down through a floor diode, so vcas is never switched.
+     - run G: gain_step_min and gain_step_max; mode_settle_rise, mode_settle_fall,
+       mode_current_rise, mode_current_fall and mode_code_held at every corner
+   * - G5
+     - A restored RF cell left at pre_layout=1 counts its wiring twice, so S11 read better
+       (-11.4 against -7.8 dB) on a wrong netlist, and grouping by gate net would leave M3 and
+       the switched M2 cells split.
+     - serious
+     - layout/merge_rf.py restores every drawn RF cell with rfmode=1 and pre_layout=0, groups
+       the fingers by position, sums areas by net, and stops when a finger count differs. It
+       restores 35 cells from 224 one-finger devices, the nine M3 and nine switched M2 cells
+       among them.
+     - tests/test_merge_rf.py; run G on the merged netlist (every row above)
+

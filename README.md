@@ -10,7 +10,7 @@ with an rppd resistor RS in the wide side) sits at its constant-gm point. The co
 ```
                  off chip  |  on chip
  50 ohm port --- Lg Q30 ---+- rfin - Cdc -+- g   lna_core   d -+- C1 -+- rfout
-                                          |   M1, M2          |      |
+                                          |   M1, M2, M3      |      |
                                           RB  MB, MBc         Ld Q12 C2
                                           |   s     vcas      | Rdq  |
                                         icore |      |        vdd    vss
@@ -26,63 +26,92 @@ with an rppd resistor RS in the wide side) sits at its constant-gm point. The co
 
 ## Results
 
-All figures are after calibration, from run N of doc/design_notes.md: `make signoff` at commit
-babdde9, every configuration SIGNOFF PASS. lna_core is simulated from Magic's extraction with
-each drawn RF cell restored as one instance (layout/merge_rf.py), replica_pair and the
-comparator from their extraction, and current_dac as a schematic. Each corner is run without
-mismatch, and the calibration again with eight mismatch samples a corner. The supply comes in
-through a bond wire of 1 nH and 0.2 ohm.
+All figures are after calibration, from run G of doc/design_notes.md: `.ci/run` at commit
+cd30e28 on a clean clone, which ended SIGNOFF PASS for comparator, lna_core and replica_pair and
+SIGNOFF OPEN for carrier_lna, whose one failing row is on the pending list. lna_core is
+simulated from Magic's extraction with each drawn RF cell restored as one instance
+(layout/merge_rf.py), replica_pair and the comparator from their extraction, and current_dac as
+a schematic. Each corner is run without mismatch, and the calibration again with eight mismatch
+samples a corner. The supply comes in through a bond wire of 1 nH and 0.2 ohm.
+
+High gain (gain_low low), the specification's rows and the project's own:
 
 | figure | limit | typical | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|---|
 | searched code | 1 to 62 | 29 | 30 | 27 | 26 |
 | cycles from reset release to done | at most 8 | 8 | 8 | 8 | 8 |
-| S21, lowest in band (dB) | at least 11 | 13.43 | 12.67 | 13.96 | 13.10 |
-| S11, highest in band (dB) | at most -8 | -11.59 | -11.85 | -10.89 | -11.63 |
-| S22, highest in band (dB) | at most -10 (own row) | -14.71 | -10.99 | -10.67 | -10.85 |
-| NF, highest in band (dB) | at most 4.0 | 1.42 | 1.73 | 1.11 | 1.16 |
-| Rollett K, lowest 0.5 to 20 GHz | above 1 | 3.46 | 3.55 | 3.49 | 3.69 |
-| mu, lowest 0.5 to 20 GHz | above 1 | 1.045 | 1.041 | 1.050 | 1.039 |
-| gm·RS against typical, no mismatch | | 0.0 % | -2.9 % | -0.4 % | +1.3 % |
-| gm·RS against typical, 8 mismatch samples | within 15 % | -4.5 to +4.5 % | -5.5 to +0.8 % | -3.9 to +4.5 % | -3.3 to +5.8 % |
-| supply power (mW) | at most 10 at typical | 5.16 | 4.36 | 5.94 | 3.72 |
-| 5 GHz tone gain, transient (dB) | at least 11 at typical | 13.99 | | | |
-| S12, highest in band (dB) | | -31.13 | -31.05 | -31.48 | -31.83 |
-| input P1dB at 5 GHz, model (dBm) | at least -22 | -13.5 | -13.6 | -13.6 | -13.8 |
-| input P1dB at 5 GHz, transistors in 4 ns bursts (dBm) | | -14.0 | -14.3 | -13.8 | -14.6 |
-| model P1dB minus the transistors' (dB) | within 1 (own row) | +0.43 | +0.70 | +0.18 | +0.78 |
-| input IP3 at 5 GHz, model, two tones (dBm) | | -0.4 | -1.3 | 0.0 | -1.9 |
-| model S21 minus transistors' at 5 GHz (dB) | within 1 | +0.04 | -0.08 | +0.19 | -0.04 |
+| S21, lowest in band (dB) | at least 11 | 13.36 | 12.47 | 14.04 | 12.99 |
+| S11, highest in band (dB) | at most -8 | -13.06 | -13.41 | -12.14 | -12.99 |
+| S22, highest in band (dB) | at most -10 (own row) | -13.95 | -10.45 | -10.59 | -10.30 |
+| NF, highest in band (dB) | at most 4.0 | 1.53 | 1.88 | 1.19 | 1.26 |
+| Rollett K, lowest 0.5 to 20 GHz | above 1 | 3.92 | 4.07 | 3.91 | 4.18 |
+| mu, lowest 0.5 to 20 GHz | above 1 | 1.044 | 1.041 | 1.048 | 1.038 |
+| gm·RS against typical, 8 mismatch samples | within 15 % | -4.1 to +2.8 % | -6.3 to -0.7 % | -3.4 to +2.8 % | -2.7 to +3.1 % |
+| supply power (mW) | at most 10 at typical | 5.29 |  |  |  |
+| 5 GHz tone gain, transient (dB) | at least 11 at typical | 13.92 |  |  |  |
+| S12, highest in band (dB) |  | -32.04 | -31.97 | -32.38 | -32.72 |
+| input P1dB at 5 GHz, model (dBm) | at least -22 | -14.0 | -14.1 | -14.1 | -14.5 |
+| input P1dB at 5 GHz, transistors in 4 ns bursts (dBm) |  | -14.0 | -14.3 | -13.9 | -14.6 |
+| model P1dB minus the transistors' (dB) | within 1 (own row) | -0.00 | +0.18 | -0.22 | +0.09 |
+| input IP3 at 5 GHz, model, two tones (dBm) |  | 0.4 | -0.8 | 0.7 | -1.2 |
+| model S21 minus transistors' at 5 GHz (dB) | within 1 | +0.33 | +0.31 | +0.40 | +0.34 |
+
+Low gain (gain_low high) at the same held code, and gain_low changed during a -20 dBm tone at
+5 GHz, all rows of the project's own:
+
+| figure | limit | typical | slow_hot | fast_cold | slow_cold |
+|---|---|---|---|---|---|
+| S21 step, high minus low gain, in band (dB) | 10 to 14 (own rows) | 12.39 to 12.64 | 12.35 to 12.59 | 12.45 to 12.64 | 12.52 to 12.68 |
+| S21, lowest in band, low gain (dB) |  | 0.97 | 0.13 | 1.59 | 0.47 |
+| S11, highest in band, low gain (dB) | at most -8 (own row) | -14.33 | -13.65 | -15.02 | -14.66 |
+| S22, highest in band, low gain (dB) |  | -13.62 | -10.34 | -11.14 | -9.97 |
+| NF, highest in band, low gain (dB) | at most 7.5 (own row) | 6.37 | 7.17 | 5.49 | 5.57 |
+| K, lowest, low gain | above 1 (own row) | 27.6 | 26.2 | 29.0 | 25.6 |
+| mu, lowest, low gain | above 1 (own row) | 1.057 | 1.052 | 1.063 | 1.051 |
+| input P1dB, low gain, transistors (dBm) | at least -12 (own row) | -10.0 | -10.9 | -10.1 | -10.8 |
+| input P1dB, low gain, model (dBm) |  | -8.7 | -10.2 | -8.1 | -9.6 |
+| model minus transistors, low gain (dB) | within 1 (own row, pending) | +1.28 | +0.69 | +1.94 | +1.14 |
+| output 500 ns after gain_low rises / falls (dB) | within 0.5 (own rows) | +0.004 / +0.001 | +0.001 / -0.003 | -0.001 / +0.002 | +0.001 / -0.006 |
+| M1's bias 494 ns after the rise / fall (%) | within 1 (own rows) | +0.08 / -0.06 | -0.05 / -0.07 | +0.09 / -0.05 | -0.16 / -0.04 |
 
 The search logic passes its Icarus bench with no failure, and the kit's OpenROAD flow routes it
 with no violation, 3.45 ns of setup slack and 0.13 ns of hold slack, the worse of the slow and
 fast corners with a 5 % derate. doc/datasheet.md holds every row with its curves and the layout.
 
+gain_low high selects a second mode for strong signals: nine of M2's twelve cells hand their
+current to a steering cascode M3 into vdd, so a quarter of M1's signal current reaches the tank
+while x, M1's current, the input match and the held code stay as they were. The second table
+gives that mode's rows, all of the project's own. The low-gain NF is high by the nature of
+current steering, and the low-gain P1dB is set by M1's own compression, 3.4 to 4.1 dB above the
+high-gain one.
+
 The comparator's offset sigma, the drawn-block rows and the crossings of process, supply,
-temperature, passives and IREF are in doc/design_notes.md and doc/crossings.md; every row and
-s22_band hold at every crossing (run X). Input P1dB comes from the behavioural model, whose
-compression follows M1's own DC law and the drain's knee, both fitted at each corner. The model
-bench also drives the transistors in 4 ns tone bursts at the held code, and the model loses its
-1 dB 0.2 to 0.8 dB after them (row model_p1db_error holds it within 1 dB). Only the two kit-rule
-items remain in signoff/pending, and doc/design_review.rst holds the review of the plan, of the
-first build and of the drawn core.
+temperature, passives and IREF are in doc/design_notes.md and doc/crossings.md; the crossings
+(run X) were run before the gain step. Input P1dB comes from the behavioural model, whose
+compression follows M1's own DC law and the drain's knee, both fitted at each corner, and whose
+drain takes its share of M1's current past the cascode in either mode. The model bench also
+drives the transistors in 4 ns tone bursts at the held code. In high gain the model's P1dB
+agrees with theirs within 0.25 dB. In low gain it is 0.7 to 1.9 dB late after three recorded
+attempts, so row model_p1db_error_low stands in signoff/pending beside the two kit-rule items,
+and the sign-off ends SIGNOFF OPEN rather than SIGNOFF PASS. doc/design_review.rst holds the
+review of the plan, of the first build, of the drawn core and of the gain step.
 
 ## Blocks
 
 | file | content |
 |---|---|
-| circuits/lna_core.spice | M1 and its cascode M2, the bias mirror MB (two RF cells of M1's kind, each with a source resistor) with its cascode copy, RB and CB |
-| circuits/current_dac.spice | 6-bit current DAC on a 16-unit base, PMOS copies to the core and the two replica branches |
+| circuits/lna_core.spice | M1 and its cascode M2 (three fixed and nine switched cells), the steering cascode M3 for low gain, the two switched cascode biases, the bias mirror MB (two RF cells of M1's kind, each with a source resistor) with its cascode copy, RB and CB |
+| circuits/current_dac.spice | 6-bit current DAC on a 16-unit base, PMOS copies to the core, the three cascode biases and the two replica branches |
 | circuits/replica_pair.spice | MA and MR (1 : 4) with RS |
 | circuits/comparator.spice | StrongARM latch with 2 kohm input resistors and 3 pF input capacitors, SR latch, output inverter |
 | circuits/sar_interface.spice | cosimulation of the search logic, its bridges and kit-cell drivers |
-| circuits/carrier_lna.spice | the level above: Cdc, Ls, Ld, Rdq, C1, C2, Rout, the cascode bias stack, damped decoupling |
+| circuits/carrier_lna.spice | the level above: Cdc, Ls, Ld, Rdq, C1, C2, Rout, the cascode bias stack, gain_low's inverter, damped decoupling |
 | circuits/coils.spice | lumped coil model: series L and R for Q at 5 GHz, shunt C for self-resonance |
 | rtl/sar_search.sv | reset synchroniser and successive-approximation search |
-| model/carrier_lna_model.va | Verilog-A model of the calibrated amplifier: input match, gm into the tank and tap, noise, compression by M1's DC law and a one-sided clamp at the drain's knee |
+| model/carrier_lna_model.va | Verilog-A model of the calibrated amplifier in either gain mode: input match, M1's gm and the drain's share of it past the cascode, the tank and tap, noise, compression by M1's DC law and a one-sided clamp at the drain's knee |
 | flow/ | the search logic through OpenROAD-flow-scripts on ihp-sg13g2, timed at the slow and fast corners with a 5 % derate |
 | layout/ | the klayout.db script that draws lna_core, replica_pair and the comparator, its notes, the LU.b measure, and merge_rf.py, which restores lna_core's RF cells in Magic's extraction |
-| benches/ | cal, rf and tone decks, the rf bench's post (figures and a Touchstone file), comparator_ramp (the comparator alone), comparator_loop (the comparator on the replica pair), lna_mirror, replica_balance, the model bench (model.py, with the transistors' tone bursts), the logic's testbench (sar_bench.sv), the crossings configuration with its table script, and the characterisation configuration (temperature, supply current against code) with its table script |
+| benches/ | cal, rf (both gain modes), tone and mode (gain_low raised and lowered during a tone) decks, the rf bench's post (figures and a Touchstone file for each mode), comparator_ramp (the comparator alone), comparator_loop (the comparator on the replica pair), lna_mirror, replica_balance, the model bench (model.py, with the transistors' tone bursts), the logic's testbench (sar_bench.sv), the crossings configuration with its table script, and the characterisation configuration (temperature, supply current against code) with its table script |
 | doc/ | the datasheet and its generator, the design notes, the review, the crossings table |
 | measure/ | S-parameters, Rollett K, mu and noise figure from the simulator's output; tone phasors by DFT over whole periods, compression and intercept points |
 
@@ -90,7 +119,7 @@ first build and of the drawn core.
 
 | cell | size (um) | sign-off | row of its own |
 |---|---|---|---|
-| lna_core | 100.4 x 31.2 | signoff/lna_core.toml | M1 to MB current ratio at the typical code, 5.82 to 6.18 |
+| lna_core | 208.3 x 41.8 | signoff/lna_core.toml | M1 to MB current ratio at the typical code, 5.82 to 6.18 |
 | replica_pair | 29.2 x 54.8 | signoff/replica_pair.toml | code at which the pair balances on the DAC's own replica copies, 1 to 62 |
 | comparator | 123.4 x 51.0 | signoff/comparator.toml | input offset sigma at most 3 mV over 30 samples, at every corner |
 
@@ -108,6 +137,7 @@ extraction leaves out.
 | iref | in | 10 uA into the pin |
 | clk | in | 10 MHz CMOS, needed only while calibrating |
 | rst_n | in | active low; its release starts calibration |
+| gain_low | in | static CMOS, high selects the low-gain mode; may change during reception |
 | done | out | high once the code is held |
 | code0 to code5 | out | held code, for test |
 | vdd, vss | supply | 1.08 to 1.32 V |

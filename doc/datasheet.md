@@ -5,12 +5,15 @@ degenerated cascode (M1, M2 on the kit's RF transistor) with a tapped-capacitor 
 50 ohm. At power-up its bias is calibrated to a constant-gm point: a replica pair with an rppd
 resistor RS, a StrongARM comparator and a 6-bit successive-approximation search set the core
 current so that the core's gm times RS is the same at every corner. The input match, gain and
-noise figure then hold over process, supply and temperature without trimming.
+noise figure then hold over process, supply and temperature without trimming. For strong signals
+a second mode, selected by the gain_low pin, lowers the gain at the same bias and input match.
 
-Every figure below is simulated. The table and most curves come from the sign-off run named under
-the table, and the curves against temperature and DAC code come from runs of their own, which
-their captions name. Each says whether it was taken on the extracted core, the behavioural model,
-the RTL or the routed logic. Nothing here is measured silicon.
+Every figure below is simulated. The table and most curves come from run G, the sign-off that
+`.ci/run` made on a clean clone at commit cd30e28, whose commit is also named under the table.
+The curves against temperature and DAC code come from runs of their own, which their captions
+name. Each says whether it was taken
+on the extracted core, the behavioural model, the RTL or the routed logic. Nothing here is
+measured silicon.
 
 ## Pins
 
@@ -21,6 +24,7 @@ the RTL or the routed logic. Nothing here is measured silicon.
 | iref | in | bias reference, 10 uA sunk into the pin |
 | clk | in | calibration clock, 10 MHz CMOS; needed only until done rises |
 | rst_n | in | active-low reset; its release starts a calibration |
+| gain_low | in | gain mode, static CMOS; high selects low gain, and it may change during reception |
 | done | out | high once the code is found and held |
 | code0 to code5 | out | the held DAC code, for test |
 | vdd, vss | supply | 1.2 V nominal |
@@ -64,7 +68,7 @@ operating conditions above.
 | pin or quantity | rating |
 |---|---|
 | vdd to vss | at most 1.6 V, never reversed |
-| iref, clk, rst_n to vss | 0 to 1.6 V |
+| iref, clk, rst_n, gain_low to vss | 0 to 1.6 V |
 | done, code0 to code5 to vss | 0 to vdd |
 | rfout | at most 1.2 mA DC into the pin, about 0.65 V across Rout |
 | rfin | M1's gate, behind Cdc, within 1.6 V of vss |
@@ -85,35 +89,89 @@ and cal_en falls with it. The comparator's clock is gated off once done is high,
 code and the bias stay quiet during reception. Asserting and releasing rst_n again starts a new
 search.
 
+## Gain step
+
+With gain_low low the amplifier has its full gain. With gain_low high, three quarters of M1's
+signal current is steered into vdd and only a quarter reaches the tank, so S21 falls by about
+12.5 dB while the bias, the input match and the held code stay as they were. The transistors'
+input P1dB rises by only 3.4 to 4.1 dB (the large-signal table), because in low gain the drain's
+swing no longer limits and M1's own compression at its gate sets the point. Low gain's S22 is not
+held by a row, and reads -9.97 dB at slow_cold in run G.
+
+M2 is twelve cells, one above each M1 cell. Three of them always cascode into the tank with their
+gates on vcas, and the other nine are switched. The steering cascode M3 is nine cells of the same
+kind with their drains on vdd. In high gain the nine switched M2 cells are on and M3 is off, and
+in low gain the reverse. Node x therefore sees the same 192 um of cascode in either mode, so its
+voltage, M1's current and the calibration hold in both.
+
+Each switched gate line (vcash for the nine M2 cells, vcasl for M3) has a bias of its own. It is a
+diode stack like that of vcas, fed by its own copy of the DAC's cascode current and filtered by a
+20 um rppd and a 40 x 40 um cmim. The line is switched at its feed, behind the filter. A pull-down
+sinks the feed current through a floor diode, so the off line falls to one VGS above vss and its
+cells sit near zero VGS with x as their source. vcas itself is never switched, and an inverter at
+the top level makes the complement of gain_low for vcasl's pull-down.
+
+The noise figure in low gain is high by the nature of current steering. The noise of M2 and M3
+reaches the drain whole, while M1's signal is divided by four, so low gain is meant for strong
+signals, where noise does not set the limit.
+
+gain_low may change during reception. The mode bench raises and lowers it during a 5 GHz tone,
+and 500 ns after either edge the output must be within 0.5 dB of its settled level, M1's bias
+current within 1 % of its value before the edge, and the held code unchanged. In run G the output
+was within 0.006 dB and M1's bias within 0.16 % at the four corners, with the code held (the
+mode-change table under Electrical characteristics).
+
+The behavioural model covers low gain with parameters of its own, but its low-gain input P1dB is
+not yet within 1 dB of the transistors'. Row model_p1db_error_low is missed and stands in
+signoff/pending, and the low-gain P1dB row (input_p1db_low) is judged on the transistors' own tone
+bursts.
+
 ## Electrical characteristics
+
+carrier_lna ended SIGNOFF OPEN in run G: every row is met except model_p1db_error_low, which
+stands in signoff/pending with its three attempts. Every figure in the table below is the run's
+own.
 
 <!-- figures: begin (generated by doc/datasheet.py) -->
 
 | parameter | limit | unit | typical | slow_hot | fast_cold | slow_cold | status | figure from |
 |---|---|---|---|---|---|---|---|---|
-| S21, lowest from 4.8 to 5.2 GHz | at least 11 | dB | 13.43 | 12.67 | 13.96 | 13.10 | met | extracted core |
-| noise figure, highest from 4.8 to 5.2 GHz | at most 4 | dB | 1.422 | 1.732 | 1.112 | 1.159 | met | extracted core |
-| S11, highest from 4.8 to 5.2 GHz | at most -8 | dB | -11.59 | -11.85 | -10.89 | -11.63 | met | extracted core |
-| Rollett K, lowest from 0.5 to 20 GHz | at least 1 |  | 3.461 | 3.550 | 3.490 | 3.694 | met | extracted core |
-| mu (Edwards-Sinsky), lowest from 0.5 to 20 GHz | at least 1 |  | 1.045 | 1.041 | 1.050 | 1.039 | met | extracted core |
-| gm·RS against typical, mismatch included, worst of 8 samples | at least -15, at most 15 | % | -4.518 | -5.532 | 4.493 | 5.752 | met | extracted core |
-| gm·RS against typical, typical corner without mismatch | at least -1, at most 1 | % | 0.002757 |  |  |  | met | extracted core |
-| input P1dB at 5 GHz | at least -22 | dBm | -13.53 | -13.56 | -13.58 | -13.78 | met | model, parameters from the extracted core |
-| supply power after calibration | at most 10 | mW | 5.158 |  |  |  | met | extracted core |
-| model S21 at 5 GHz minus transistor S21 | at least -1, at most 1 | dB | 0.03524 | -0.08594 | 0.1928 | -0.03680 | met | model, parameters from the extracted core |
-| noise figure, highest from 4.8 to 5.2 GHz | at most 3 | dB | 1.422 |  |  |  | met, stretch goal | extracted core |
-| gain of a 5 GHz tone after calibration, transient | at least 11 | dB | 13.99 |  |  |  | met | extracted core |
+| S21, lowest from 4.8 to 5.2 GHz | at least 11 | dB | 13.36 | 12.47 | 14.04 | 12.99 | met | extracted core |
+| noise figure, highest from 4.8 to 5.2 GHz | at most 4 | dB | 1.532 | 1.884 | 1.190 | 1.264 | met | extracted core |
+| S11, highest from 4.8 to 5.2 GHz | at most -8 | dB | -13.06 | -13.41 | -12.14 | -12.99 | met | extracted core |
+| Rollett K, lowest from 0.5 to 20 GHz | at least 1 |  | 3.923 | 4.069 | 3.905 | 4.180 | met | extracted core |
+| mu (Edwards-Sinsky), lowest from 0.5 to 20 GHz | at least 1 |  | 1.044 | 1.041 | 1.048 | 1.038 | met | extracted core |
+| gm·RS against typical, mismatch included, worst of 8 samples | at least -15, at most 15 | % | -4.052 | -6.289 | -3.423 | 3.143 | met | extracted core |
+| gm·RS against typical, typical corner without mismatch | at least -1, at most 1 | % | 0.06951 |  |  |  | met | extracted core |
+| input P1dB at 5 GHz | at least -22 | dBm | -14.03 | -14.09 | -14.08 | -14.49 | met | model, parameters from the extracted core |
+| supply power after calibration | at most 10 | mW | 5.286 |  |  |  | met | extracted core |
+| model S21 at 5 GHz minus transistor S21 | at least -1, at most 1 | dB | 0.3316 | 0.3066 | 0.4037 | 0.3440 | met | model, parameters from the extracted core |
+| noise figure, highest from 4.8 to 5.2 GHz | at most 3 | dB | 1.532 |  |  |  | met, stretch goal | extracted core |
+| gain of a 5 GHz tone after calibration, transient | at least 11 | dB | 13.92 |  |  |  | met | extracted core |
 | searched code with done asserted | at least 1, at most 62 |  | 29 | 30 | 27 | 26 | met | extracted core |
 | clock cycles from reset release to done | at most 8 | cycles | 8 | 8 | 8 | 8 | met | extracted core |
 | search logic bench and reset test, failures | at most 0 |  | 0 |  |  |  | met | RTL in Icarus |
 | setup slack, worst of slow and fast | at least 0 | ns | 3.454 |  |  |  | met | routed layout (OpenROAD) |
 | hold slack, worst of slow and fast | at least 0 | ns | 0.1296 |  |  |  | met | routed layout (OpenROAD) |
 | violations after detailed routing | at most 0 |  | 0 |  |  |  | met | routed layout (OpenROAD) |
-| S22, highest from 4.8 to 5.2 GHz | at most -10 | dB | -14.71 | -10.99 | -10.67 | -10.85 | met | extracted core |
+| model input P1dB at 5 GHz minus the transistors' | at least -1, at most 1 | dB | -0.0003581 | 0.1756 | -0.2191 | 0.08509 | met | model, parameters from the extracted core |
+| input P1dB at 5 GHz in low gain, transistors | at least -12 | dBm | -9.990 | -10.90 | -10.06 | -10.75 | met | extracted core, tone bursts in the model bench |
+| model input P1dB at 5 GHz minus the transistors', low gain | at least -1, at most 1 | dB | 1.276 | 0.6861 | 1.937 | 1.142 | missed, pending | model, parameters from the extracted core |
+| output 500 ns after gain_low rises, against settled low gain | at least -0.5, at most 0.5 | dB | 0.003988 | 0.0008330 | -0.0005508 | 0.001177 | met | extracted core |
+| output 500 ns after gain_low falls, against high gain before the rise | at least -0.5, at most 0.5 | dB | 0.0008538 | -0.002938 | 0.001646 | -0.005650 | met | extracted core |
+| M1 bias current 494 ns after gain_low rises | at least -1, at most 1 | % | 0.08438 | -0.05147 | 0.08653 | -0.1583 | met | extracted core |
+| M1 bias current 494 ns after gain_low falls | at least -1, at most 1 | % | -0.05875 | -0.06682 | -0.04543 | -0.03867 | met | extracted core |
+| held code's change over both mode changes | at least 0, at most 0 |  | 0 | 0 | 0 | 0 | met | extracted core |
+| S22, highest from 4.8 to 5.2 GHz | at most -10 | dB | -13.95 | -10.45 | -10.59 | -10.30 | met | extracted core |
+| gain step, S21 high minus low gain, smallest from 4.8 to 5.2 GHz | at least 10 | dB | 12.39 | 12.35 | 12.45 | 12.52 | met | extracted core |
+| gain step, S21 high minus low gain, largest from 4.8 to 5.2 GHz | at most 14 | dB | 12.64 | 12.59 | 12.64 | 12.68 | met | extracted core |
+| S11 in low gain, highest from 4.8 to 5.2 GHz | at most -8 | dB | -14.33 | -13.65 | -15.02 | -14.66 | met | extracted core |
+| noise figure in low gain, highest from 4.8 to 5.2 GHz | at most 7.5 | dB | 6.366 | 7.175 | 5.491 | 5.573 | met | extracted core |
+| Rollett K in low gain, lowest from 0.5 to 20 GHz | at least 1 |  | 27.55 | 26.18 | 29.00 | 25.59 | met | extracted core |
+| mu in low gain, lowest from 0.5 to 20 GHz | at least 1 |  | 1.057 | 1.052 | 1.063 | 1.051 | met | extracted core |
 | N+ in PWell beyond 20 um of a tie, lna_core | at most 0 | um2 | 0 |  |  |  | met | drawn layout (layout/lu_b.py) |
 | N+ in PWell beyond 20 um of a tie, replica_pair | at most 0 | um2 | 0 |  |  |  | met | drawn layout (layout/lu_b.py) |
 | N+ in PWell beyond 20 um of a tie, comparator | at most 0 | um2 | 0 |  |  |  | met | drawn layout (layout/lu_b.py) |
-| model input P1dB at 5 GHz minus the transistors' | at least -1, at most 1 | dB | 0.4311 | 0.7021 | 0.1814 | 0.7829 | met | model, parameters from the extracted core |
 | comparator input offset (sigma of 30 samples) | at most 3 | mV | 1.174 |  |  |  | met | extracted layout, signoff/comparator.toml |
 | comparator input offset (sigma of 30 samples) | at most 3 | mV |  | 1.295 | 1.054 | 1.068 | met | extracted layout, signoff/comparator.toml |
 | lna_core M1 to MB current ratio at the typical code | at least 5.82, at most 6.18 |  | 6.019 | 6.022 | 5.995 | 5.990 | met | extracted layout, signoff/lna_core.toml |
@@ -123,59 +181,106 @@ Figures from the extracted core were simulated with comparator, lna_core and rep
 
 A row with mismatch samples shows the sample nearest its limit at each corner.
 
+A row marked pending is listed in signoff/pending with its reason.
+
 In band, 4.8 to 5.2 GHz, at each corner after its own search (extracted core):
 
 | S-parameter | unit | typical | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|---|
-| S11, highest | dB | -11.59 | -11.85 | -10.89 | -11.63 |
-| S21, lowest | dB | 13.43 | 12.67 | 13.96 | 13.10 |
-| S21, highest | dB | 14.39 | 13.97 | 14.48 | 14.41 |
-| S21 at 5 GHz | dB | 14.12 | 13.50 | 14.43 | 13.94 |
-| S12, highest | dB | -31.13 | -31.05 | -31.48 | -31.83 |
-| S22, highest | dB | -14.71 | -10.99 | -10.67 | -10.85 |
+| S11, highest | dB | -13.06 | -13.41 | -12.14 | -12.99 |
+| S21, lowest | dB | 13.36 | 12.47 | 14.04 | 12.99 |
+| S21, highest | dB | 14.29 | 13.78 | 14.51 | 14.29 |
+| S21 at 5 GHz | dB | 14.05 | 13.30 | 14.48 | 13.83 |
+| S12, highest | dB | -32.04 | -31.97 | -32.38 | -32.72 |
+| S22, highest | dB | -13.95 | -10.45 | -10.59 | -10.30 |
+
+The same in low gain (gain_low high) at the same held code, with the step from high gain (extracted core):
+
+| S-parameter | unit | typical | slow_hot | fast_cold | slow_cold |
+|---|---|---|---|---|---|
+| S11, highest | dB | -14.33 | -13.65 | -15.02 | -14.66 |
+| S21, lowest | dB | 0.97 | 0.13 | 1.59 | 0.47 |
+| S21, highest | dB | 1.67 | 1.18 | 1.95 | 1.60 |
+| S21 at 5 GHz | dB | 1.55 | 0.85 | 1.94 | 1.23 |
+| S12, highest | dB | -37.21 | -37.08 | -37.32 | -37.14 |
+| S22, highest | dB | -13.62 | -10.34 | -11.14 | -9.97 |
+| S21 step, high minus low gain, smallest | dB | 12.39 | 12.35 | 12.45 | 12.52 |
+| S21 step, high minus low gain, largest | dB | 12.64 | 12.59 | 12.64 | 12.68 |
+
+Gain changes during reception, from the mode bench at each corner after its own search (extracted core).
+The bench applies a -20 dBm tone at 5 GHz, raises gain_low at 1.1 us and lowers it at 1.7 us.
+Each output reading is taken 500 ns after its edge, and M1's bias current 494 ns after it, where
+the tone is off:
+
+| figure | unit | typical | slow_hot | fast_cold | slow_cold |
+|---|---|---|---|---|---|
+| output 500 ns after gain_low rises, against settled low gain | dB | +0.004 | +0.001 | -0.001 | +0.001 |
+| output 500 ns after gain_low falls, against high gain | dB | +0.001 | -0.003 | +0.002 | -0.006 |
+| gain step of the tone, high minus low | dB | 12.62 | 12.57 | 12.63 | 12.66 |
+| M1 bias current after the rise | % | +0.084 | -0.051 | +0.087 | -0.158 |
+| M1 bias current after the fall | % | -0.059 | -0.067 | -0.045 | -0.039 |
+| M1 mean current with the tone, after the rise | % | +1.26 | +0.99 | +1.28 | +1.22 |
+| M1 mean current with the tone, after the fall | % | -1.33 | -1.36 | -1.33 | -1.53 |
+| M1 bias current in high gain | mA | 3.475 | 3.266 | 3.638 | 2.777 |
+| change of the held code |  | 0 | 0 | 0 | 0 |
 
 At 5 GHz, from the model bench at each corner (the model's parameters come from block
 simulations of the extracted core at the searched code, and the transistors are the extracted
 core in 4 ns tone bursts at that code; IP3 from two tones at 4.95 and 5.05 GHz, -30 dBm each):
 
-| figure | unit | typical | slow_hot | fast_cold | slow_cold |
-|---|---|---|---|---|---|
-| input P1dB, model | dBm | -13.5 | -13.6 | -13.6 | -13.8 |
-| input P1dB, transistors | dBm | -14.0 | -14.3 | -13.8 | -14.6 |
-| model minus transistors | dB | +0.43 | +0.70 | +0.18 | +0.78 |
-| input IP3, model | dBm | -0.4 | -1.3 | 0.0 | -1.9 |
+| figure | gain | unit | typical | slow_hot | fast_cold | slow_cold |
+|---|---|---|---|---|---|---|
+| input P1dB, model | high | dBm | -14.0 | -14.1 | -14.1 | -14.5 |
+| input P1dB, transistors | high | dBm | -14.0 | -14.3 | -13.9 | -14.6 |
+| P1dB, model minus transistors | high | dB | -0.00 | +0.18 | -0.22 | +0.09 |
+| input IP3, model | high | dBm | 0.4 | -0.8 | 0.7 | -1.2 |
+| S21, model minus transistors | high | dB | +0.33 | +0.31 | +0.40 | +0.34 |
+| input P1dB, model | low | dBm | -8.7 | -10.2 | -8.1 | -9.6 |
+| input P1dB, transistors | low | dBm | -10.0 | -10.9 | -10.1 | -10.8 |
+| P1dB, model minus transistors | low | dB | +1.28 | +0.69 | +1.94 | +1.14 |
+| input IP3, model | low | dBm | -0.6 | -1.5 | -0.4 | -2.1 |
+| S21, model minus transistors | low | dB | +0.76 | +0.64 | +0.90 | +0.66 |
 
-Sign-off run at commit babdde9: carrier_lna PASS, comparator PASS, lna_core PASS, replica_pair PASS.
+Sign-off run at commit cd30e28: carrier_lna OPEN, comparator PASS, lna_core PASS, replica_pair PASS.
 
 <!-- figures: end -->
 
 ## Curves
 
-S-parameters after calibration at the four corners, 0.5 to 20 GHz (extracted core):
+S-parameters after calibration at the four corners, 0.5 to 20 GHz (extracted core, run G):
 
 ![S-parameters](plots/sparams.png)
 
-The same over the band, with S12 and the limits of the sign-off's rows (extracted core). The
-in-band table under Electrical characteristics gives their extremes at each corner.
+The same over the band, with S12 and the limits of the sign-off's rows (extracted core, run G).
+The in-band tables under Electrical characteristics give their extremes at each corner.
 
 ![S-parameters in band](plots/sparams_band.png)
 
-Noise figure over the band, from .noise after calibration (extracted core):
+The same two in low gain, drawn from the rf bench's carrier_lna_low.s2p at each corner (extracted
+core, run G). Of the four S-parameters only S11 has a row in low gain.
+
+![S-parameters in low gain](plots/sparams_low.png)
+
+![S-parameters in band, low gain](plots/sparams_band_low.png)
+
+Noise figure over the band in both modes, from .noise after calibration (extracted core, run G):
 
 ![Noise figure](plots/noise_figure.png)
 
 Searched code and gm·RS against its typical value at each corner, without mismatch and for each
-of eight mismatch samples (extracted core):
+of eight mismatch samples (extracted core, run G):
 
 ![Calibration](plots/calibration.png)
 
 Gain compression at 5 GHz at each corner's searched code, through the behavioural model (lines,
 with its input P1dB marked) and through the transistors of the extracted core (crosses), both in
-4 ns bursts from the bias, from the sign-off run named under the table:
+4 ns bursts from the bias (run G). The first plot is high gain and the second low gain.
 
 ![Compression](plots/compression.png)
 
-The S-parameters of each corner are in Touchstone files, written by the rf bench's post:
+![Compression in low gain](plots/compression_low.png)
+
+The high-gain S-parameters of each corner are in Touchstone files, written by the rf bench's post:
 sparams/carrier_lna_typical.s2p, sparams/carrier_lna_slow_hot.s2p,
 sparams/carrier_lna_fast_cold.s2p and sparams/carrier_lna_slow_cold.s2p.
 
@@ -193,6 +298,9 @@ figures.
 
 ![Supply current against the DAC code](plots/supply_code.png)
 
+Both runs predate the gain step of commit a8cccc2. They show the core before M3 and the switched
+cascode biases were added, with Ld at 2.82 nH, and so in high gain only.
+
 ## Behavioural model
 
 model/carrier_lna_model.va is a Verilog-A model of the calibrated amplifier between rfin and
@@ -200,15 +308,21 @@ rfout, compiled with OpenVAF. It is written as the small-signal circuit of the a
 
 - the input network: Cdc with its loss and substrate load, the gate resistance Rg, Cgs, the gate's
   capacitance to the substrate, Cgd and Ls with its loss
-- the drain current gm·vgs, lagging vgs by the channel delay, and the body effect gmb
+- M1's current gm·vgs, lagging vgs by the channel delay, and the body effect gmb. The current
+  leaves the source whole, and the drain takes a share of it (steer, near 1 in high gain and near a
+  quarter in low gain) through the pole of the cascode node x, while the rest returns to the AC
+  ground
 - the drain tank (Ld with its loss, Rdq, the drain's capacitance) and the tap C1, C2 into rfout
-- thermal noise of every resistance and the channel noise 4kT·gamma·gm
+- thermal noise of every resistance, the channel noise 4kT·gamma·gm, and in low gain the noise
+  that the cascodes add at the drain
 - compression from two laws, both fitted at each corner to DC sweeps of the core at the held
   bias. M1's current against its gate voltage is I = i_spec f^2 / (1 + theta f^2),
   with f = 2 n phi_t ln(1 + exp((v - v_t) / (2 n phi_t))), fitted within 0.45 V of the bias and
-  scaled about the bias to the 5 GHz gm. A one-sided clamp at the drain, 1 - exp(-vd / v_k),
-  takes the whole current down as the drain nears its knee, and v_k grows with the current as
-  (i / i_bias)^k_slope, fitted to drain sweeps at the bias and 0.1 and 0.2 V above it.
+  scaled about the bias to the 5 GHz gm. A one-sided clamp at the drain,
+  1 - exp(-(vd - v_0) / v_k), takes the whole current down as the drain nears its knee, and v_k
+  grows with the current as (i / i_bias)^k_slope, fitted to drain sweeps at the bias and 0.1 and
+  0.2 V above it. v_0 is where the drain's current crosses zero, 43 to 57 mV in high gain and
+  354 to 398 mV in low gain in run G, where M3 holds x and the drain's current reverses.
 
 The model bench (benches/model.py) searches the code on the transistors at each corner, holds it,
 and simulates the blocks at that code: the core as a three-port at 5 GHz with its drain noise,
@@ -221,12 +335,20 @@ sends the same bursts through the transistors at the held code, at -40 dBm and a
 around their P1dB, and prints their P1dB beside the model's. The fundamental is taken by DFT
 over the last ten periods of each burst (measure/tone.py).
 
+The bench then repeats all of this in low gain at the same code and prints the same figures with
+the suffix _low. The passives, the drain's admittance and its knee are taken again from the
+core's blocks with gain_low high, and M1's parameters are kept from high gain. The low-gain
+model then has the drain's share of M1's current and the cascodes' added noise of its own.
+
 The model holds at 5 GHz only, since its elements are fitted at that frequency. Its compression
-is static: it leaves out the nonlinear charge of M1 and M2, and the transistors lose their 1 dB
-0.2 to 0.8 dB earlier than the model (the table above). A burst of 4 ns is short next to the
-gate's bias network (RB with Cdc, about 50 ns), so the gate's mean voltage has not settled when
-the fundamental is taken; a tone held for microseconds was not simulated. doc/compression.md
-records the whole sweep of `make compression` at the four corners.
+is static and leaves out the nonlinear charge of M1, M2 and M3. In high gain its input P1dB lies
+within 0.25 dB of the transistors' at every corner, and in low gain it is 0.6 to 1.9 dB later
+than theirs (Gain step). The low-gain compression is soft, so a small error in the curve moves
+the 1 dB point far, and the model's low-gain S21 is also 0.6 to 0.9 dB above the transistors'
+(the large-signal table). A burst of 4 ns is short next to the gate's bias network (RB with Cdc,
+about 50 ns), so the gate's mean voltage has not settled when the fundamental is taken, and a
+tone held for microseconds was not simulated. doc/compression.md records the whole high-gain sweep of `make compression` at the
+four corners at commit babdde9, before the gain step.
 
 ## Search logic
 
@@ -243,15 +365,18 @@ whose size is set by the platform's power grid.
 ## Layout
 
 The three leaves of the core are drawn by layout/core.py with the kit's PCells, are DRC clean and
-LVS matched, and are simulated from their extraction in the figures above. Magic extracts each
-finger of an RF transistor as a device of its own, so lna_core is simulated from that extraction
-with every drawn RF cell made one instance again of its drawn width and finger count
-(layout/merge_rf.py), with all of Magic's wiring capacitance kept. current_dac and the kit cells
+LVS matched, and are simulated from their extraction in the figures above. In lna_core M3's row
+of twelve cells (nine M3 and three dummies) stands above M2's, so every M1 column steers into the
+cell right above it, and each switched gate line has its bias and its 40 x 40 um cmim at one end
+of its bus (layout/README.md). Magic extracts each finger of an RF transistor as a device of its
+own, so lna_core is simulated from that extraction with every drawn RF cell made one instance
+again of its drawn width and finger count (layout/merge_rf.py), with all of Magic's wiring
+capacitance kept. current_dac and the kit cells
 of the search interface are simulated from their schematics.
 
 | cell | size (um) |
 |---|---|
-| lna_core (M1, M2, the bias mirror, RB, CB) | 100.4 x 31.2 |
+| lna_core (M1, M2, the steering cascode M3, the bias mirror, RB, CB, the biases of the two switched gate lines) | 208.3 x 41.8 |
 | replica_pair (MA, MR, RS) | 29.2 x 54.8 |
 | comparator | 123.4 x 51.0 |
 

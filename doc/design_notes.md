@@ -30,6 +30,10 @@ drawn RF cell made one instance again of its drawn width and finger count by lay
   its table is generated into doc/temperature.md.
 - run C: `make supply_code` at commit bb4be3a, the supply current at every held code at typical;
   its table is generated into doc/supply_code.md.
+- run G: `.ci/run` at commit cd30e28 on a clean clone with an empty HOME, from an empty build/,
+  with the gain step: the split cascode, M3 and the switched biases drawn, the rf bench in both
+  modes, the mode bench and the low-gain model. Runs M, N, P, T, C and X are of the design before
+  the gain step; where a section quotes them, its figures are those of that design.
 
 ## Calibration over corners, without mismatch
 
@@ -117,6 +121,90 @@ so their printed margins are lower than their real ones. MBC's printed margin is
 The bond wire and the 22 pF of on-chip decoupling ring near 1 GHz. Three more cmim cells of
 5.4 pF, each behind 19 ohm of rppd (about the square root of L over C for the bank), damp it.
 
+## Gain step
+
+gain_low high selects the low-gain mode. Three of M2's twelve cells always cascode into the
+tank, and the other nine are on in high gain only. M3, nine cells of M2's kind with their drains
+on vdd, is on in low gain only, each above the M1 cell whose current it takes. x sees the same
+twelve cells in both modes, so x, M1's current and the calibration hold, and in low gain a
+quarter of M1's signal current reaches the tank. The three fixed cells are columns 1, 6 and 10
+of the twelve.
+
+Each switched gate line has its own bias: vcash for the nine M2 cells and vcasl for M3, each a
+two-diode stack like vcas's, fed by its own PMOS copy of the DAC's cascode current (half the
+DAC current), with its own rppd (20 um by 0.5 um) and 40 x 40 um cmim. By hand estimate the
+farthest gate sees 11.7 ohm to vss at 5 GHz on vcash and 11.6 ohm on vcasl (layout notes). The
+switch sits at the feed, behind the filter: a 1 um pull-down sinks the feed through a floor
+diode, so the off line sits at one VGS and the off cells at about zero VGS (see the failures).
+The PMOS copies stay on in both modes, so a mode change leaves ndac and vcas alone. The two
+copies add 0.13 mW at typical (5.29 mW in run G against 5.16 mW in run N).
+
+Low gain's NF is high by the nature of current steering. M2's and M3's own noise reaches the
+drain whole, while the signal is divided by four, so NF sits near 6 dB at typical and 7.2 dB
+at slow_hot, under the 7.5 dB row.
+
+Run G, after one search at each corner (extracted core):
+
+| figure | typical | slow_hot | fast_cold | slow_cold |
+|---|---|---|---|---|
+| S21 lowest in band, high gain (dB) | 13.36 | 12.47 | 14.04 | 12.99 |
+| S21 lowest in band, low gain (dB) | 0.97 | 0.13 | 1.59 | 0.47 |
+| step, smallest in band (dB) | 12.39 | 12.35 | 12.45 | 12.52 |
+| step, largest in band (dB) | 12.64 | 12.59 | 12.64 | 12.68 |
+| S11 highest in band, high gain (dB) | -13.06 | -13.41 | -12.14 | -12.99 |
+| S11 highest in band, low gain (dB) | -14.33 | -13.65 | -15.02 | -14.66 |
+| S22 highest in band, high gain (dB) | -13.95 | -10.45 | -10.59 | -10.30 |
+| S22 highest in band, low gain (dB) | -13.62 | -10.34 | -11.14 | -9.97 |
+| NF highest in band, high gain (dB) | 1.53 | 1.88 | 1.19 | 1.26 |
+| NF highest in band, low gain (dB) | 6.37 | 7.17 | 5.49 | 5.57 |
+| K lowest, high gain | 3.92 | 4.07 | 3.91 | 4.18 |
+| K lowest, low gain | 27.6 | 26.2 | 29.0 | 25.6 |
+| mu lowest, high gain | 1.044 | 1.041 | 1.048 | 1.038 |
+| mu lowest, low gain | 1.057 | 1.052 | 1.063 | 1.051 |
+| S12 highest in band, low gain (dB) | -37.21 | -37.08 | -37.32 | -37.14 |
+
+The mode bench searches, then raises gain_low at 1.1 us and lowers it at 1.7 us, with a -20 dBm
+tone at 5 GHz on across each edge and again for the reading 500 ns later (see the failures for
+why the tone is not held throughout). It reads the output's peak-to-peak over ten periods and
+M1's current in Ls over the 2 ns before each tone window.
+
+Run G (extracted core):
+
+| figure | typical | slow_hot | fast_cold | slow_cold |
+|---|---|---|---|---|
+| output 500 ns after the rise, against low gain's level (dB) | +0.004 | +0.001 | -0.001 | +0.001 |
+| output 500 ns after the fall, against high gain's level (dB) | +0.001 | -0.003 | +0.002 | -0.006 |
+| step of the tone's level (dB) | 12.62 | 12.57 | 12.63 | 12.66 |
+| M1's bias 494 ns after the rise (%) | +0.08 | -0.05 | +0.09 | -0.16 |
+| M1's bias 494 ns after the fall (%) | -0.06 | -0.07 | -0.05 | -0.04 |
+| M1's mean current with the tone, after the rise (%) | +1.26 | +0.99 | +1.28 | +1.22 |
+| M1's mean current with the tone, after the fall (%) | -1.33 | -1.36 | -1.33 | -1.53 |
+| M1's bias in high gain (mA) | 3.475 | 3.266 | 3.638 | 2.777 |
+| code moved | 0 | 0 | 0 | 0 |
+
+The model bench takes the low-gain model from the core's low-gain blocks at the same bias: M1
+and its gate network from high gain, the drain's admittance, knee and share of M1's current
+from low gain, and the cascodes' own drain noise as what the drain's noise adds to the share of
+M1's. The drain's knee starts where its current crosses zero (see the failures).
+
+Run G, at 5 GHz (the transistors are the extracted core in 4 ns bursts):
+
+| figure | typical | slow_hot | fast_cold | slow_cold |
+|---|---|---|---|---|
+| S21 at 5 GHz, transistors, low gain (dB) | 1.55 | 0.85 | 1.94 | 1.23 |
+| S21 at 5 GHz, model minus transistors, low gain (dB) | +0.76 | +0.64 | +0.90 | +0.66 |
+| NF at 5 GHz, transistors, low gain (dB) | 6.11 | 6.90 | 5.26 | 5.31 |
+| NF at 5 GHz, model, low gain (dB) | 5.89 | 6.70 | 5.01 | 5.11 |
+| input P1dB, transistors, low gain (dBm) | -10.0 | -10.9 | -10.1 | -10.8 |
+| input P1dB, model, low gain (dBm) | -8.7 | -10.2 | -8.1 | -9.6 |
+| input P1dB, model minus transistors, low gain (dB) | +1.28 | +0.69 | +1.94 | +1.14 |
+| input IP3, model, low gain (dBm) | -0.6 | -1.5 | -0.4 | -2.1 |
+| input P1dB, transistors, high gain (dBm) | -14.0 | -14.3 | -13.9 | -14.6 |
+| input P1dB, model, high gain (dBm) | -14.0 | -14.1 | -14.1 | -14.5 |
+| input P1dB, model minus transistors, high gain (dB) | -0.00 | +0.18 | -0.22 | +0.09 |
+| S21 at 5 GHz, model minus transistors, high gain (dB) | +0.33 | +0.31 | +0.40 | +0.34 |
+| input IP3, model, high gain (dBm) | 0.4 | -0.8 | 0.7 | -1.2 |
+
 ## Comparator
 
 In the loop the comparator decides within one ramp step of zero. `make comparator_loop` (the
@@ -138,13 +226,15 @@ The plan's gm budget assumed 1.5 mV.
 
 ## Drawn blocks on their own
 
-Extracted, from run M: signoff/lna_core.toml (the merged netlist, 562.5 uA into icore, the
-typical code 29, vcas at 1.05 V, M1's source through the amplifier's own Ls line) and
-signoff/replica_pair.toml (the current_dac schematic stepped through every code).
+Extracted: signoff/lna_core.toml from run G (the merged netlist of the core with the gain
+step, 562.5 uA into icore, the typical code 29, vcas and the switched M2 cells' gates each from
+a two-diode stack fed with half the DAC current, M3's line pulled down, M1's source through the
+amplifier's own Ls line) and signoff/replica_pair.toml from run M (the current_dac schematic
+stepped through every code). lna_core's ratio reads the same to the third decimal in both runs.
 
 | block | row | typical | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|---|
-| lna_core | M1 to MB current ratio at the typical code (5.82 to 6.18) | 6.019 | 6.022 | 5.995 | 5.990 |
+| lna_core | M1 to MB current ratio at the typical code (5.82 to 6.18), run G | 6.019 | 6.022 | 5.995 | 5.990 |
 | replica_pair | code at which the pair balances on the DAC's own copies (1 to 62) | 29.34 | 30.84 | 27.89 | 26.22 |
 
 Each MB cell has a source resistor of twelve times the coil's DC resistance, so the ratio no
@@ -175,6 +265,12 @@ shows no sign of either device leaving saturation. No crossing missed a row, so 
 in signoff/pending.
 
 ## Behavioural model
+
+This section describes the model of runs M and N, before the gain step. Since run G, M1's gm is
+taken from the current that leaves its source, and the drain takes a share of it through a pole
+(the cascode node), the rest going to the AC ground; the drain's clamp starts where its current
+crosses zero; and the source's shunt leaves out the part of M1's current that the model itself
+returns to ground. The Gain step section and the failures give the reasons and run G's figures.
 
 The model bench runs in every sign-off of carrier_lna. In run N, at the codes 29, 30, 27 and 26,
 the transistors give S21 at 5 GHz of 14.12, 13.50, 14.43 and 13.94 dB, and the model reads
@@ -231,14 +327,19 @@ repairs; the platform's power grid sets the core at 57 um, as the grid needs abo
 
 ## Time of one run
 
-Run N, `.ci/run` on a clean clone of babdde9 with an empty HOME, took 19 min 28 s on eight cores
-from an empty build/ (venv, layout, Magic's extraction and the merge included). The four
-configurations run side by side; carrier_lna is the longest, with 945 s of rows and 187 s of
-faults. The model bench now takes 3.3 to 4.5 minutes a corner: about 100 s for the search, 30 to
-45 s for each of the transistors' three or four bursts, and seconds for the blocks and the model. Its four corners
-start after the calibration's mismatch samples and end the rows together with the tone bench. Run
-M took 17 min 56 s with 853 s of rows. The search's transient runs at reltol 1e-3, the hold and
-the small-signal analyses at 1e-4; the tone stays at 1e-4 (see the failures).
+Run G, `.ci/run` on a clean clone of cd30e28 with an empty HOME, took 24 min 0 s on eight cores
+from an empty build/ (venv, layout, Magic's extraction and the merge included), against 19 min
+28 s for run N before the gain step. carrier_lna is the longest configuration, with 1182 s of
+rows and 224 s of faults. Its calibration with mismatch (36 runs) fills the cores for the first
+14 minutes, and the mode and model benches start as it frees them: the model bench takes 4.5 to
+7 minutes a corner (its search, then three or four tone bursts a mode), and the mode bench 4 to 5
+minutes. Run G leaves about a minute of the 25-minute budget. The bursts run at reltol 1e-3,
+which on a typical run folder moved their gains by 0.02 dB at most against 1e-4 and took a third
+less time; the search's transient runs at reltol 1e-3, the hold and the small-signal analyses
+at 1e-4; the tone bench stays at 1e-4 (see the failures).
+
+Run N, `.ci/run` on a clean clone of babdde9, took 19 min 28 s, with 945 s of carrier_lna's rows
+and 187 s of faults; run M took 17 min 56 s with 853 s of rows.
 
 ## Simulator warnings
 
@@ -411,3 +512,64 @@ last those met in moving the sign-off onto the merged netlist.
 - **A nonlinear Cgs did not close the gap.** A channel charge that rises by 56 fF about 0.47 V,
   as the core's gate capacitance at 5 GHz does against its gate voltage, moved the model's P1dB
   by +0.09 dB, away from the transistors, and was left out.
+
+The failures below were met in building the gain step (run G).
+
+- **The off cascodes stalled the transient.** The first cut pulled each switched gate line to vss
+  at its feed. The kit's RF model (rfmode=1) turns on non-quasi-static charge, and nine RF cells
+  at about -0.4 V of VGS held ngspice's steps near 0.1 ps. The search at slow_cold did not end in
+  30 minutes, and a 30 ns stretch of it took 100 s with a median step of 0.07 ps. The same
+  stretch took 5.6 s with M3 at rfmode=0, 6 s with the off line held at 0.35 V and still stalled
+  at 0.2 V. The pull-down now sinks the feed through one diode of the stack's kind, so the off
+  line sits at one VGS (0.59 V at slow_cold against 0.42 V at x) and the off cells at about
+  zero VGS, deep below their threshold with x as their source.
+- **S22 missed -10 dB at the slow corners.** M3's nine off cells and their wiring took x from
+  99 to 151 fF, which loads the tank through the cascode and moved S22's best point from about
+  4.87 to 4.80 GHz at slow_cold. With Ld at 2.82 nH S22 read -9.62 dB at slow_hot and slow_cold,
+  and at 2.75 nH -9.87 dB at fast_cold. Ld is now 2.78 nH (scratch rf runs on the merged
+  netlist at each corner, not kept).
+- **mirror_ratio read 6.44 at slow_cold.** The mirror bench held vcas at 1.05 V at every corner,
+  while the switched M2 cells' gates now come from their own stack, which follows the corner;
+  x then sat 0.17 V above MB's drain. The bench now makes vcas from a stack of the same kind fed
+  with the same current, and mirror_ratio reads 5.99 to 6.02 on the drawn cell.
+- **A tone held through both edges took too long.** The first mode bench kept a 5 GHz tone on
+  from 1 to 2.2 us. It needed about 2 s of CPU for each nanosecond of tone (trapezoidal, reltol
+  1e-3), so 40 minutes a corner. The tone is now on across each edge and again for each reading
+  500 ns later, from 4 ns before the reading, 32 ns of tone in all.
+- **The mode bench's search met a time reversal at slow_hot.** Run with trapezoidal integration
+  for the tone's sake, the search's rejected steps reached back past the logic's last event at
+  slow_hot in one clean-clone run ("time reversal in Icarus Shim VPI"), which voids the run. The
+  bench now runs with the sign-off's Gear integration, as the other benches' searches do; the
+  readings are taken against one another, so Gear's damping of the tone cancels.
+- **M1's mean current with the tone differed by 1.4 % between the modes.** With the tone on,
+  M1's current read 2.943 mA in high gain and 2.985 mA in low gain at slow_cold, and 1.4 % apart
+  at typical, against 0.08 % with no tone. The high-gain drain swing clips M1's peaks near the
+  knee and lowers its mean, which is the signal's own effect. The rows now read M1's bias in the
+  2 ns before each tone window, and the bench prints the with-tone figures beside them.
+- **The model lost its agreement when x grew.** The model took M1's transconductance from the
+  drain's current, and with M3 at x the drain gets 0.92 - j0.26 of M1's current at 5 GHz. The
+  model's S21 fell to 0.64 dB below the transistors and its P1dB to 1.02 dB after theirs at
+  typical, beyond model_p1db_error's 1 dB. M1's gm now comes from the current that leaves its
+  source, and the drain takes a share of it through a pole (0.995 and 8.9 ps in high gain, 0.247
+  and 5.4 ps in low gain at typical), the rest going to the AC ground. The source's shunt then
+  counted that rest twice (277 fF against 23 fF), and is now taken less the model's own return.
+  High-gain P1dB then agrees within 0.25 dB at every corner.
+- **The model bench searched with no logic in a clean clone under /tmp/ciG.** ngspice lowercases
+  the netlist, the co-simulator's path in sim_args too, so the model bench's own decks, which
+  named the logic by its absolute path, could not open it there. The search then ended at code
+  0 at every corner and the bench went on with it, since only lines with "error" failed a run.
+  The logic is now reached through a link in the run folder, and a co-simulator that does not
+  open, a mismatched bridge and a search whose done is low at 0.98 us each fail the bench.
+- **The low-gain knee fit ran to its bound.** In low gain M3 holds x, so the drain's current
+  reverses below about 0.4 V, and a clamp of 1 - exp(-vd / v_k) fitted v_k at its 1 V bound.
+  The model then compressed 1.38 dB before the transistors at typical. The clamp now starts at
+  v_0, where the drain's current crosses zero (0.39 V in low gain, about 0.05 V in high gain).
+- **The model's low-gain P1dB stays 1.1 to 1.9 dB late.** After the three attempts above, the
+  model's low-gain P1dB is +1.28, +0.69, +1.94 and +1.14 dB from the transistors' at typical,
+  slow_hot, fast_cold and slow_cold in run G, and row model_p1db_error_low stands in signoff/pending
+  with the attempts as its out_of_reach records. The low-gain compression is soft: at
+  -10 dBm and typical the transistors have lost 0.99 dB and the model 0.79 dB, so 0.2 dB
+  between the curves moves the 1 dB point by 1.2 dB. The model's small-signal S21 in low gain
+  is also 0.64 to 0.90 dB above the transistors', against 0.31 to 0.40 dB in high gain, and the
+  gate swing near the low-gain P1dB runs past the 0.45 V either side of the bias over which
+  M1's law is fitted. Neither was followed further.
