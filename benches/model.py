@@ -38,6 +38,11 @@ CHARGE = 1.602176634e-19
 # DC sweeps of the core for the large-signal law
 GATE_SPAN = 0.45  # V either side of M1's bias in the DC sweep and its fit
 KNEE_GATES = (0.0, 0.1, 0.2)  # V above M1's bias, one drain sweep each
+# M1's gate-source voltages about its bias, one source sweep each, and the source's span:
+# at the low-gain P1dB (-10 dBm, typical) the source swings 0.15 V and the gate-source
+# voltage 0.28 V about the bias
+SOURCE_GATES = (-0.2, -0.1, 0.0, 0.1, 0.2, 0.3)
+SOURCE_SPAN = (-0.15, 0.15)
 
 # tones through the transistors and the model: a burst from the held bias, the fundamental
 # over its last ten periods. The transistors' reference is at the sweep's lowest power, then
@@ -332,6 +337,44 @@ def blocks(environment, folder, bias, mode="high"):
     return values, two_ports, sweeps
 
 
+def source_sweeps(environment, folder, bias):
+    """The core's current and x against its source voltage, with the gate held at a fixed
+    voltage above the source, in high gain (M1 is the same in both modes)."""
+    lines = [
+        "carrier-lna model bench: the core against its source voltage, high gain",
+        head(environment),
+        "xcore cg cs cd cvcas cicore cish cisl cgl cgh cvdd 0 lna_core",
+        "vcs cs 0 dc 0",
+        "ecg cgs 0 cs 0 1",
+        f"vgs cg cgs dc {bias['bias_g']:.6g}",
+        f"vcvcas cvcas 0 dc {bias['bias_vcas']:.6g}",
+        f"vcicore cicore 0 dc {bias['bias_icore']:.6g}",
+        f"vcish cish 0 dc {bias['bias_ish']:.6g}",
+        f"vcisl cisl 0 dc {bias['bias_isl']:.6g}",
+        f"vcvdd cvdd 0 dc {bias['bias_vdd']:.6g}",
+        "vcgl cgl 0 dc 0",
+        f"vcgh cgh 0 dc {bias['bias_vdd']:.6g}",
+        f"vcd cd 0 dc {bias['bias_d']:.6g}",
+        ".control",
+    ]
+    for index, step in enumerate(SOURCE_GATES):
+        lines += [
+            f"alter vgs dc={bias['bias_g'] + step:.6g}",
+            f"dc vcs {SOURCE_SPAN[0]:g} {SOURCE_SPAN[1]:g} 0.005",
+            f"wrdata source{index}.txt -i(vcd) v(xcore.x)",
+        ]
+    lines += [".endc", ".end"]
+    run_ngspice("\n".join(lines) + "\n", "source", folder)
+    sweeps = {}
+    for index, step in enumerate(SOURCE_GATES):
+        table = np.loadtxt(folder / f"source{index}.txt")
+        if table.ndim != 2 or table.shape[1] < 4 or table.shape[0] < 50 or not np.all(np.isfinite(table)):
+            raise BenchError(f"source{index}.txt: the source sweep wrote no table")
+        order = np.argsort(table[:, 0])
+        sweeps[step] = (table[order, 0], table[order, 1], table[order, 3])
+    return sweeps
+
+
 # PARAMETERS
 
 def series_of(y):
@@ -415,6 +458,59 @@ def fit_knee(sweeps, v_d0):
             "knee_fit_rms": float(rms.max())}
 
 
+def source_law(x, law, v_gs0, gate_voltage, source_voltage):
+    """M1's current against its gate-source and source voltages (carrier_lna_model.va):
+    the channel law at v_gs - eta v_s, times T(v_x - v_s) / T(v_x), with v_x from the law's
+    current at v_s = 0 shifted by the body term."""
+    eta, v_k1, v_01, k_x, x_b = x
+    i_bias = channel(v_gs0, *law)
+    i_sat = channel(gate_voltage - eta * source_voltage, *law)
+    v_x = x_b - k_x * (np.sqrt(i_sat) - np.sqrt(i_bias))
+
+    def triode(v):
+        return 1 - np.exp(-np.maximum(v - v_01, 1e-4) / v_k1)
+
+    return i_sat * triode(v_x - source_voltage) / triode(v_x)
+
+
+def fit_source(sweeps, p, temperature):
+    """eta, the triode factor's v_k1 and v_01, and x's law (k_x, x_b) from the core's current
+    and x against its source voltage at fixed gate-source voltages, in relative error with
+    the floor of fit_channel; gmb_law is the fitted law's own slope against v_s at the bias,
+    scaled as the model scales the law, which the model keeps out of gmb."""
+    law = (p["i_spec"], p["v_t"], p["n_sub"], p["theta"], thermal_voltage(temperature))
+    v_gs0 = p["v_gs0"]
+    i_bias = channel(v_gs0, *law)
+    gate, source, current, x = [], [], [], []
+    for step, (voltage, drain, node) in sweeps.items():
+        if voltage[0] > SOURCE_SPAN[0] + 0.01 or voltage[-1] < SOURCE_SPAN[1] - 0.01:
+            raise BenchError("a source sweep does not cover the span of the fit")
+        gate += [v_gs0 + step] * voltage.size
+        source += list(voltage)
+        current += list(drain)
+        x += list(node)
+    gate, source, current, x = (np.array(column) for column in (gate, source, current, x))
+    if np.any(current <= 0):
+        raise BenchError("the core's current is not positive over the source sweeps")
+    slope, x_b = np.polyfit(np.sqrt(current) - np.sqrt(i_bias), x, 1)
+    k_x = -slope
+    if k_x <= 0:
+        raise BenchError("x does not fall as the core's current rises")
+
+    def residual(y):
+        return (source_law((*y, k_x, x_b), law, v_gs0, gate, source) - current) / (current + 0.3 * i_bias)
+
+    fit = least_squares(residual, [0.1, 0.3, 0.0], bounds=([0.0, 0.005, -0.5], [1.0, 2.0, 0.5]))
+    if not fit.success:
+        raise BenchError(f"the source law did not fit the source sweeps: {fit.message}")
+    eta, v_k1, v_01 = fit.x
+    step = 1e-4
+    values = (eta, v_k1, v_01, k_x, x_b)
+    slope_s = (source_law(values, law, v_gs0, v_gs0, step) - source_law(values, law, v_gs0, v_gs0, -step)) / (2 * step)
+    return {"eta": eta, "v_k1": v_k1, "v_01": v_01, "k_x": k_x, "x_b": x_b,
+            "gmb_law": -p["gm"] / p["gm_dc"] * slope_s, "source_fit_rms": float(np.sqrt(np.mean(fit.fun ** 2)))}
+
+
 def parameters(values, two_ports, sweeps, bias, temperature):
     p = {}
     shunt = {"rfin": 0j, "g": 0j, "s": 0j, "d": 0j, "rfout": 0j}
@@ -495,7 +591,8 @@ def parameters(values, two_ports, sweeps, bias, temperature):
 
 # M1 and its gate network are the same in both modes, so low gain takes them from high gain
 M1_KEYS = ("r_g", "c_gs", "c_gb", "gm", "tau", "gmb", "r_b", "gamma", "c_g", "c_s",
-           "i_spec", "v_t", "n_sub", "theta", "v_gs0", "gm_dc", "channel_fit_rms")
+           "i_spec", "v_t", "n_sub", "theta", "v_gs0", "gm_dc", "channel_fit_rms",
+           "eta", "v_k1", "v_01", "k_x", "x_b", "gmb_law", "source_fit_rms")
 
 
 def low_gain_parameters(high, high_values, values, two_ports, sweeps, bias, temperature):
@@ -515,7 +612,8 @@ def low_gain_parameters(high, high_values, values, two_ports, sweeps, bias, temp
 # THE MODEL
 
 MODEL_KEYS = ("c_in", "c_dc", "r_dc", "c_g", "r_b", "r_g", "c_gs", "c_gb", "c_gd", "l_s", "r_ls", "c_s", "gm", "tau", "gmb", "gamma",
-              "i_spec", "v_t", "n_sub", "theta", "v_gs0", "gm_dc", "v_d0", "v_k", "k_slope", "v_0",
+              "i_spec", "v_t", "n_sub", "theta", "v_gs0", "gm_dc", "eta", "v_k1", "v_01", "k_x", "x_b", "gmb_law",
+              "v_d0", "v_k", "k_slope", "v_0",
               "steer", "tau_x", "i_c2", "c_d", "g_d", "l_d", "r_ld", "r_dq", "c_1", "r_c1", "c_2", "r_c2", "c_out", "r_out")
 
 
@@ -680,6 +778,7 @@ def main():
         high, low = modes["high"], modes["low"]
         values, two_ports, sweeps = blocks(environment, folder, high)
         p = parameters(values, two_ports, sweeps, high, temperature)
+        p.update(fit_source(source_sweeps(environment, folder, high), p, temperature))
         small, rows, iip3 = run_model(p, osdi, folder)
         p1db = compression_point(rows)
         p1db_transistors, bursts = transistor_compression(environment, folder, high["code"], p1db)
@@ -727,6 +826,12 @@ def main():
         "channel_fit_rms": p["channel_fit_rms"],
         "v_k_mv": p["v_k"] * 1e3,
         "knee_fit_rms": p["knee_fit_rms"],
+        "eta": p["eta"],
+        "v_k1_mv": p["v_k1"] * 1e3,
+        "v_01_mv": p["v_01"] * 1e3,
+        "k_x": p["k_x"],
+        "x_b_v": p["x_b"],
+        "source_fit_rms": p["source_fit_rms"],
         "c1_ff": p["c_1"] * 1e15,
         "c2_ff": p["c_2"] * 1e15,
         "steer": p["steer"],
@@ -741,7 +846,7 @@ def main():
         print(f"{name} = {value:.6g}")
     for name, parameter_set in (("model_parameters.txt", p), ("model_parameters_low.txt", p_low)):
         with (folder / name).open("w") as out:
-            for key in MODEL_KEYS + ("channel_fit_rms", "knee_fit_rms"):
+            for key in MODEL_KEYS + ("channel_fit_rms", "knee_fit_rms", "source_fit_rms"):
                 out.write(f"{key} = {parameter_set[key]:.6g}\n")
     return 0
 

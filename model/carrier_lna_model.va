@@ -47,6 +47,17 @@ module carrier_lna_model(rfin, rfout);
     parameter real v_k     = 0.1  from (0:inf);
     parameter real k_slope = 0    from [0:1];
     parameter real v_0     = 0    from [0:inf);   // where the drain's current crosses zero
+    // M1's source swings on Ls at 5 GHz and its drain x falls as the cascodes carry more
+    // current, so its current also follows its source voltage, fitted to DC sweeps of the
+    // core against the source at fixed gate-source voltages:
+    // I = I(v_gs - eta v_s) T(v_x - v_s) / T(v_x), T(v) = 1 - exp(-(v - v_01) / v_k1),
+    // v_x = x_b - k_x (sqrt(i) - sqrt(i_bias)), the cascodes' VGS against their current
+    parameter real eta     = 0    from [0:1];
+    parameter real v_k1    = 1m   from (0:inf);
+    parameter real v_01    = 0    from (-inf:inf);
+    parameter real k_x     = 0    from [0:inf);    // V/sqrt(A)
+    parameter real x_b     = 0.4  from (0:inf);    // x at the bias
+    parameter real gmb_law = 0    from (-inf:inf); // the law's own slope against v_s, kept out of gmb
 
     // CASCODE AND GAIN STEP
     // M1's signal current reaches the drain through the cascode node's pole tau_x, scaled
@@ -69,7 +80,7 @@ module carrier_lna_model(rfin, rfout);
     parameter real c_out  = 0    from [0:inf);  // shunt at rfout
     parameter real r_out  = 2k   from (0:inf);
 
-    real four_kt, v_gs, v_ch, i_bias, i_ch, v_knee, clamp, i_m1;
+    real four_kt, v_gs, v_ch, i_bias, i_sat, v_x, t_x, t_b, i_ch, v_knee, clamp, i_m1;
 
     analog function real softplus;
         input x;
@@ -111,17 +122,23 @@ module carrier_lna_model(rfin, rfout);
 
         // drain current
         // The DC law sets the shape, and its swing about the bias is scaled by gm over
-        // the law's own slope, so the small signal keeps the 5 GHz gm. The clamp scales
-        // the whole current once the drain nears its knee, and the bias current is taken
-        // out again, since the model carries signals only.
+        // the law's own slope, so the small signal keeps the 5 GHz gm. x follows the current
+        // after the cascode node's pole (xn). The clamp scales the whole current once the
+        // drain nears its knee, and the bias current is taken out again, since the model
+        // carries signals only. The law's current is held in a variable of its own: with the
+        // call inside i_ch's expression, OpenVAF left tau_x's ddt out of xn's contribution.
         I(gi, d) <+ c_gd * ddt(V(gi, d));
         v_gs = V(gi, s);
         v_ch = v_gs - tau * ddt(v_gs);
         i_bias = channel(v_gs0, i_spec, v_t, n_sub, theta, $vt);
-        i_ch = i_bias + gm / gm_dc * (channel(v_gs0 + v_ch, i_spec, v_t, n_sub, theta, $vt) - i_bias);
+        i_sat = channel(v_gs0 + v_ch - eta * V(s), i_spec, v_t, n_sub, theta, $vt);
+        v_x = x_b - k_x * (sqrt(max(i_bias + V(xn), 1e-6)) - sqrt(i_bias));
+        t_x = 1 - limexp(-max(v_x - V(s) - v_01, 1e-4) / v_k1);
+        t_b = 1 - limexp(-max(v_x - v_01, 1e-4) / v_k1);
+        i_ch = i_bias + gm / gm_dc * (i_sat * t_x / t_b - i_bias);
         v_knee = v_k * pow(max(i_ch / i_bias, 0.05), k_slope);
         clamp = (1 - limexp(-(v_d0 - v_0 + V(d)) / v_knee)) / (1 - exp(-(v_d0 - v_0) / v_k));
-        i_m1 = i_ch * clamp - i_bias - gmb * V(s) + V(nn);
+        i_m1 = i_ch * clamp - i_bias - (gmb - gmb_law) * V(s) + V(nn);
         I(nn) <+ V(nn);
         I(nn) <+ white_noise(four_kt * gamma * gm, "channel");
 

@@ -119,6 +119,46 @@ def test_knee_fit_needs_a_sweep_from_near_zero():
         model.fit_knee(sweeps, 1.17)
 
 
+LAW = dict(i_spec=0.1, v_t=0.49, n_sub=1.9, theta=2.2)
+
+
+def source_family(eta=0.12, v_k1=0.3, v_01=-0.1, k_x=2.7, x_b=0.43, v_gs0=0.68):
+    """Source sweeps from the model's own law, x following the current as the fit takes it."""
+    law = (*LAW.values(), model.thermal_voltage(27.0))
+    i_bias = model.channel(v_gs0, *law)
+    voltage = np.arange(model.SOURCE_SPAN[0], model.SOURCE_SPAN[1] + 1e-9, 0.005)
+    sweeps = {}
+    for step in model.SOURCE_GATES:
+        current = model.source_law((eta, v_k1, v_01, k_x, x_b), law, v_gs0, v_gs0 + step, voltage)
+        sweeps[step] = (voltage, current, x_b - k_x * (np.sqrt(current) - np.sqrt(i_bias)))
+    p = dict(LAW, v_gs0=v_gs0, gm=0.028, gm_dc=0.030)
+    return sweeps, p
+
+
+def test_source_fit_recovers_the_law():
+    sweeps, p = source_family()
+    fit = model.fit_source(sweeps, p, 27.0)
+    assert fit["eta"] == pytest.approx(0.12, abs=0.01)
+    assert fit["v_k1"] == pytest.approx(0.3, rel=0.03)
+    assert fit["v_01"] == pytest.approx(-0.1, abs=0.01)
+    assert fit["k_x"] == pytest.approx(2.7, rel=1e-3) and fit["x_b"] == pytest.approx(0.43, abs=1e-4)
+    assert fit["source_fit_rms"] < 1e-3
+    # the law loses current as the source rises, and the model keeps that slope out of gmb
+    assert fit["gmb_law"] > 0
+
+
+def test_source_fit_needs_the_whole_span_and_a_falling_x():
+    sweeps, p = source_family()
+    short = dict(sweeps)
+    voltage, current, x = short[0.0]
+    short[0.0] = (voltage[voltage < 0.1], current[voltage < 0.1], x[voltage < 0.1])
+    with pytest.raises(model.BenchError, match="span"):
+        model.fit_source(short, p, 27.0)
+    rising = {step: (voltage, current, 0.2 + 10 * current) for step, (voltage, current, _) in sweeps.items()}
+    with pytest.raises(model.BenchError, match="does not fall"):
+        model.fit_source(rising, p, 27.0)
+
+
 # SOURCES
 
 def test_emf_of_an_available_power():
