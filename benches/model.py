@@ -560,6 +560,9 @@ def parameters(values, two_ports, sweeps, bias, temperature):
     share = y_core[drain, gate] * gate_factor / channel_y
     p["tau_x"] = max(-share.imag / (OMEGA * share.real), 0.0)
     p["steer"] = abs(share) * np.sqrt(1 + (OMEGA * p["tau_x"]) ** 2)
+    # x's own pole: in high gain the drain's current follows x's phase (0.4 degrees apart at
+    # typical), and v(x) against the gate's drive is the same in both modes (M1_KEYS)
+    p["tau_v"] = p["tau_x"]
     p["share"] = share
     source_share = 1j * OMEGA * p["r_g"] * p["c_gs"] / gate_factor
     p["gmb"] = max((-y_core[drain, source] / share - channel_y * (1 - source_share)).real, 0.0)
@@ -592,7 +595,7 @@ def parameters(values, two_ports, sweeps, bias, temperature):
 # M1 and its gate network are the same in both modes, so low gain takes them from high gain
 M1_KEYS = ("r_g", "c_gs", "c_gb", "gm", "tau", "gmb", "r_b", "gamma", "c_g", "c_s",
            "i_spec", "v_t", "n_sub", "theta", "v_gs0", "gm_dc", "channel_fit_rms",
-           "eta", "v_k1", "v_01", "k_x", "x_b", "gmb_law", "source_fit_rms")
+           "eta", "v_k1", "v_01", "k_x", "x_b", "gmb_law", "source_fit_rms", "tau_v")
 
 
 def low_gain_parameters(high, high_values, values, two_ports, sweeps, bias, temperature):
@@ -614,7 +617,7 @@ def low_gain_parameters(high, high_values, values, two_ports, sweeps, bias, temp
 MODEL_KEYS = ("c_in", "c_dc", "r_dc", "c_g", "r_b", "r_g", "c_gs", "c_gb", "c_gd", "l_s", "r_ls", "c_s", "gm", "tau", "gmb", "gamma",
               "i_spec", "v_t", "n_sub", "theta", "v_gs0", "gm_dc", "eta", "v_k1", "v_01", "k_x", "x_b", "gmb_law",
               "v_d0", "v_k", "k_slope", "v_0",
-              "steer", "tau_x", "i_c2", "c_d", "g_d", "l_d", "r_ld", "r_dq", "c_1", "r_c1", "c_2", "r_c2", "c_out", "r_out")
+              "steer", "tau_x", "tau_v", "i_c2", "c_d", "g_d", "l_d", "r_ld", "r_dq", "c_1", "r_c1", "c_2", "r_c2", "c_out", "r_out")
 
 
 def model_deck(p, osdi, control, second_tone=None):

@@ -6,7 +6,7 @@
 module carrier_lna_model(rfin, rfout);
     inout rfin, rfout;
     electrical rfin, rfout;
-    electrical cn, g, gi, s, d, tn, ol, nn, xn;
+    electrical cn, g, gi, s, d, tn, ol, nn, xn, xv;
     branch (s) coil_s;
     branch (d) coil_d;
     electrical gnd;
@@ -62,9 +62,11 @@ module carrier_lna_model(rfin, rfout);
     // CASCODE AND GAIN STEP
     // M1's signal current reaches the drain through the cascode node's pole tau_x, scaled
     // by steer (about 1 in high gain, a quarter in low gain, where M3 takes the rest to the
-    // AC ground). i_c2 is the cascodes' own drain noise (A^2/Hz).
+    // AC ground). x's own voltage follows M1's current through tau_v, the same in both modes.
+    // i_c2 is the cascodes' own drain noise (A^2/Hz).
     parameter real steer  = 1    from (0:inf);
     parameter real tau_x  = 0    from [0:inf);
+    parameter real tau_v  = 0    from [0:inf);
     parameter real i_c2   = 0    from [0:inf);
 
     // DRAIN TANK AND TAP
@@ -123,7 +125,7 @@ module carrier_lna_model(rfin, rfout);
         // drain current
         // The DC law sets the shape, and its swing about the bias is scaled by gm over
         // the law's own slope, so the small signal keeps the 5 GHz gm. x follows the current
-        // after the cascode node's pole (xn). The clamp scales the whole current once the
+        // after its own pole (xv). The clamp scales the whole current once the
         // drain nears its knee, and the bias current is taken out again, since the model
         // carries signals only. The law's current is held in a variable of its own: with the
         // call inside i_ch's expression, OpenVAF left tau_x's ddt out of xn's contribution.
@@ -132,7 +134,7 @@ module carrier_lna_model(rfin, rfout);
         v_ch = v_gs - tau * ddt(v_gs);
         i_bias = channel(v_gs0, i_spec, v_t, n_sub, theta, $vt);
         i_sat = channel(v_gs0 + v_ch - eta * V(s), i_spec, v_t, n_sub, theta, $vt);
-        v_x = x_b - k_x * (sqrt(max(i_bias + V(xn), 1e-6)) - sqrt(i_bias));
+        v_x = x_b - k_x * (sqrt(max(i_bias + V(xv), 1e-6)) - sqrt(i_bias));
         t_x = 1 - limexp(-max(v_x - V(s) - v_01, 1e-4) / v_k1);
         t_b = 1 - limexp(-max(v_x - v_01, 1e-4) / v_k1);
         i_ch = i_bias + gm / gm_dc * (i_sat * t_x / t_b - i_bias);
@@ -145,6 +147,7 @@ module carrier_lna_model(rfin, rfout);
         // M1's current leaves the source whole; the drain takes steer of it after the
         // cascode node's pole, and the rest returns to the AC ground
         I(xn) <+ V(xn) + tau_x * ddt(V(xn)) - i_m1;
+        I(xv) <+ V(xv) + tau_v * ddt(V(xv)) - i_m1;
         I(d, s) <+ steer * V(xn);
         I(s) <+ -(i_m1 - steer * V(xn));
         I(d) <+ white_noise(i_c2, "cascode");
