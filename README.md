@@ -26,9 +26,9 @@ with an rppd resistor RS in the wide side) sits at its constant-gm point. The co
 
 ## Results
 
-All figures are after calibration, from run G of doc/design_notes.md: `.ci/run` at commit
-cd30e28 on a clean clone, which ended SIGNOFF PASS for comparator, lna_core and replica_pair and
-SIGNOFF OPEN for carrier_lna, whose one failing row is on the pending list. lna_core is
+All figures are after calibration, from run J of doc/design_notes.md: `make signoff` at commit
+8182c98, which ended SIGNOFF PASS for all four configurations. Outside the model bench its
+figures are those of run G (`.ci/run` at cd30e28 on a clean clone), to the printed digit. lna_core is
 simulated from Magic's extraction with each drawn RF cell restored as one instance
 (layout/merge_rf.py), replica_pair and the comparator from their extraction, and current_dac as
 a schematic. Each corner is run without mismatch, and the calibration again with eight mismatch
@@ -50,11 +50,11 @@ High gain (gain_low low), the specification's rows and the project's own:
 | supply power (mW) | at most 10 at typical | 5.29 |  |  |  |
 | 5 GHz tone gain, transient (dB) | at least 11 at typical | 13.92 |  |  |  |
 | S12, highest in band (dB) |  | -32.04 | -31.97 | -32.38 | -32.72 |
-| input P1dB at 5 GHz, model (dBm) | at least -22 | -14.0 | -14.1 | -14.1 | -14.5 |
+| input P1dB at 5 GHz, model (dBm) | at least -22 | -13.7 | -13.6 | -13.7 | -14.0 |
 | input P1dB at 5 GHz, transistors in 4 ns bursts (dBm) |  | -14.0 | -14.3 | -13.9 | -14.6 |
-| model P1dB minus the transistors' (dB) | within 1 (own row) | -0.00 | +0.18 | -0.22 | +0.09 |
-| input IP3 at 5 GHz, model, two tones (dBm) |  | 0.4 | -0.8 | 0.7 | -1.2 |
-| model S21 minus transistors' at 5 GHz (dB) | within 1 | +0.33 | +0.31 | +0.40 | +0.34 |
+| model P1dB minus the transistors' (dB) | within 1 (own row) | +0.37 | +0.62 | +0.12 | +0.56 |
+| input IP3 at 5 GHz, model, two tones (dBm) |  | -0.7 | -1.5 | -0.5 | -2.3 |
+| model S21 minus transistors' at 5 GHz (dB) | within 1 | -0.05 | -0.12 | +0.03 | -0.07 |
 
 Low gain (gain_low high) at the same held code, and gain_low changed during a -20 dBm tone at
 5 GHz, all rows of the project's own:
@@ -69,8 +69,8 @@ Low gain (gain_low high) at the same held code, and gain_low changed during a -2
 | K, lowest, low gain | above 1 (own row) | 27.6 | 26.2 | 29.0 | 25.6 |
 | mu, lowest, low gain | above 1 (own row) | 1.057 | 1.052 | 1.063 | 1.051 |
 | input P1dB, low gain, transistors (dBm) | at least -12 (own row) | -10.0 | -10.9 | -10.1 | -10.8 |
-| input P1dB, low gain, model (dBm) |  | -8.7 | -10.2 | -8.1 | -9.6 |
-| model minus transistors, low gain (dB) | within 1 (own row, pending) | +1.28 | +0.69 | +1.94 | +1.14 |
+| input P1dB, low gain, model (dBm) |  | -10.5 | -11.5 | -10.4 | -11.6 |
+| model minus transistors, low gain (dB) | within 1 (own row) | -0.55 | -0.62 | -0.37 | -0.84 |
 | output 500 ns after gain_low rises / falls (dB) | within 0.5 (own rows) | +0.004 / +0.001 | +0.001 / -0.003 | -0.001 / +0.002 | +0.001 / -0.006 |
 | M1's bias 494 ns after the rise / fall (%) | within 1 (own rows) | +0.08 / -0.06 | -0.05 / -0.07 | +0.09 / -0.05 | -0.16 / -0.04 |
 
@@ -88,13 +88,14 @@ high-gain one.
 The comparator's offset sigma, the drawn-block rows and the crossings of process, supply,
 temperature, passives and IREF are in doc/design_notes.md and doc/crossings.md; the crossings
 (run X) were run before the gain step. Input P1dB comes from the behavioural model, whose
-compression follows M1's own DC law and the drain's knee, both fitted at each corner, and whose
-drain takes its share of M1's current past the cascode in either mode. The model bench also
-drives the transistors in 4 ns tone bursts at the held code. In high gain the model's P1dB
-agrees with theirs within 0.25 dB. In low gain it is 0.7 to 1.9 dB late after three recorded
-attempts, so row model_p1db_error_low stands in signoff/pending beside the two kit-rule items,
-and the sign-off ends SIGNOFF OPEN rather than SIGNOFF PASS. doc/design_review.rst holds the
-review of the plan, of the first build, of the drawn core and of the gain step.
+compression follows M1's own DC law against its gate and source voltages and the drain's knee,
+all fitted at each corner, and whose drain takes its share of M1's current past the cascode in
+either mode. The model bench also drives the transistors in 4 ns tone bursts at the held code.
+The model's P1dB is +0.12 to +0.62 dB from theirs in high gain and -0.37 to -0.84 dB in low gain,
+within the 1 dB of rows model_p1db_error and model_p1db_error_low; slow_cold's low-gain figure
+keeps 0.16 dB of margin. signoff/pending holds only the two kit-rule items.
+doc/design_review.rst holds the review of the plan, of the first build, of the drawn core and
+of the gain step.
 
 ## Blocks
 
@@ -108,7 +109,7 @@ review of the plan, of the first build, of the drawn core and of the gain step.
 | circuits/carrier_lna.spice | the level above: Cdc, Ls, Ld, Rdq, C1, C2, Rout, the cascode bias stack, gain_low's inverter, damped decoupling |
 | circuits/coils.spice | lumped coil model: series L and R for Q at 5 GHz, shunt C for self-resonance |
 | rtl/sar_search.sv | reset synchroniser and successive-approximation search |
-| model/carrier_lna_model.va | Verilog-A model of the calibrated amplifier in either gain mode: input match, M1's gm and the drain's share of it past the cascode, the tank and tap, noise, compression by M1's DC law and a one-sided clamp at the drain's knee |
+| model/carrier_lna_model.va | Verilog-A model of the calibrated amplifier in either gain mode: input match, M1's gm and the drain's share of it past the cascode, the tank and tap, noise, compression by M1's DC law against its gate and source voltages and a one-sided clamp at the drain's knee |
 | flow/ | the search logic through OpenROAD-flow-scripts on ihp-sg13g2, timed at the slow and fast corners with a 5 % derate |
 | layout/ | the klayout.db script that draws lna_core, replica_pair and the comparator, its notes, the LU.b measure, and merge_rf.py, which restores lna_core's RF cells in Magic's extraction |
 | benches/ | cal, rf (both gain modes), tone and mode (gain_low raised and lowered during a tone) decks, the rf bench's post (figures and a Touchstone file for each mode), comparator_ramp (the comparator alone), comparator_loop (the comparator on the replica pair), lna_mirror, replica_balance, the model bench (model.py, with the transistors' tone bursts), the logic's testbench (sar_bench.sv), the crossings configuration with its table script, and the characterisation configuration (temperature, supply current against code) with its table script |

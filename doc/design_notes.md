@@ -34,6 +34,16 @@ drawn RF cell made one instance again of its drawn width and finger count by lay
   with the gain step: the split cascode, M3 and the switched biases drawn, the rf bench in both
   modes, the mode bench and the low-gain model. Runs M, N, P, T, C and X are of the design before
   the gain step; where a section quotes them, its figures are those of that design.
+- run H: `make signoff` at commit 06c53b6, from an empty build/signoff, with M1's current in
+  the model following its source voltage. Every configuration ended SIGNOFF PASS. Its figures
+  stand only where the failures quote it.
+- run J: `make signoff` at commit 8182c98, from an empty build/signoff, with x's own pole in
+  the model as well. Every configuration ended SIGNOFF PASS, carrier_lna with 35 of 35 rows
+  and 4 of 4 faults. Only the model bench changed after run G: against a clean-clone `.ci/run`
+  of 2dfbeaf (run G's design, with documents added), every row of carrier_lna's values.csv
+  outside the model's four (input_p1db, model_agreement, model_p1db_error,
+  model_p1db_error_low) is the same to the printed digit, so run G's figures stand for run J
+  outside the model bench.
 
 ## Calibration over corners, without mismatch
 
@@ -182,28 +192,30 @@ Run G (extracted core):
 | M1's bias in high gain (mA) | 3.475 | 3.266 | 3.638 | 2.777 |
 | code moved | 0 | 0 | 0 | 0 |
 
-The model bench takes the low-gain model from the core's low-gain blocks at the same bias: M1
-and its gate network from high gain, the drain's admittance, knee and share of M1's current
-from low gain, and the cascodes' own drain noise as what the drain's noise adds to the share of
-M1's. The drain's knee starts where its current crosses zero (see the failures).
+The model bench takes the low-gain model from the core's low-gain blocks at the same bias: M1,
+its law against its source voltage, x's pole and the gate network from high gain, the drain's
+admittance, knee and share of M1's current from low gain, and the cascodes' own drain noise as
+what the drain's noise adds to the share of M1's. The drain's knee starts where its current
+crosses zero (see the failures).
 
-Run G, at 5 GHz (the transistors are the extracted core in 4 ns bursts):
+Run J, at 5 GHz (the transistors are the extracted core in 4 ns bursts; their figures are run
+G's as well):
 
 | figure | typical | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|
 | S21 at 5 GHz, transistors, low gain (dB) | 1.55 | 0.85 | 1.94 | 1.23 |
-| S21 at 5 GHz, model minus transistors, low gain (dB) | +0.76 | +0.64 | +0.90 | +0.66 |
+| S21 at 5 GHz, model minus transistors, low gain (dB) | +0.63 | +0.49 | +0.79 | +0.51 |
 | NF at 5 GHz, transistors, low gain (dB) | 6.11 | 6.90 | 5.26 | 5.31 |
-| NF at 5 GHz, model, low gain (dB) | 5.89 | 6.70 | 5.01 | 5.11 |
+| NF at 5 GHz, model, low gain (dB) | 5.99 | 6.82 | 5.09 | 5.21 |
 | input P1dB, transistors, low gain (dBm) | -10.0 | -10.9 | -10.1 | -10.8 |
-| input P1dB, model, low gain (dBm) | -8.7 | -10.2 | -8.1 | -9.6 |
-| input P1dB, model minus transistors, low gain (dB) | +1.28 | +0.69 | +1.94 | +1.14 |
-| input IP3, model, low gain (dBm) | -0.6 | -1.5 | -0.4 | -2.1 |
+| input P1dB, model, low gain (dBm) | -10.5 | -11.5 | -10.4 | -11.6 |
+| input P1dB, model minus transistors, low gain (dB) | -0.55 | -0.62 | -0.37 | -0.84 |
+| input IP3, model, low gain (dBm) | -1.9 | -2.5 | -1.9 | -3.3 |
 | input P1dB, transistors, high gain (dBm) | -14.0 | -14.3 | -13.9 | -14.6 |
-| input P1dB, model, high gain (dBm) | -14.0 | -14.1 | -14.1 | -14.5 |
-| input P1dB, model minus transistors, high gain (dB) | -0.00 | +0.18 | -0.22 | +0.09 |
-| S21 at 5 GHz, model minus transistors, high gain (dB) | +0.33 | +0.31 | +0.40 | +0.34 |
-| input IP3, model, high gain (dBm) | 0.4 | -0.8 | 0.7 | -1.2 |
+| input P1dB, model, high gain (dBm) | -13.7 | -13.6 | -13.7 | -14.0 |
+| input P1dB, model minus transistors, high gain (dB) | +0.37 | +0.62 | +0.12 | +0.56 |
+| S21 at 5 GHz, model minus transistors, high gain (dB) | -0.05 | -0.12 | +0.03 | -0.07 |
+| input IP3, model, high gain (dBm) | -0.7 | -1.5 | -0.5 | -2.3 |
 
 ## Comparator
 
@@ -266,11 +278,13 @@ in signoff/pending.
 
 ## Behavioural model
 
-This section describes the model of runs M and N, before the gain step. Since run G, M1's gm is
-taken from the current that leaves its source, and the drain takes a share of it through a pole
-(the cascode node), the rest going to the AC ground; the drain's clamp starts where its current
-crosses zero; and the source's shunt leaves out the part of M1's current that the model itself
-returns to ground. The Gain step section and the failures give the reasons and run G's figures.
+This section describes the model of runs M and N, before the gain step, and then what changed.
+Since run G, M1's gm is taken from the current that leaves its source, and the drain takes a
+share of it through a pole (the cascode node), the rest going to the AC ground; the drain's
+clamp starts where its current crosses zero; and the source's shunt leaves out the part of M1's
+current that the model itself returns to ground. Since run J, M1's current also follows its
+source voltage, x has a pole of its own, and tau_x takes effect in the compiled model (last
+item below). The Gain step section and the failures give the reasons and the figures.
 
 The model bench runs in every sign-off of carrier_lna. In run N, at the codes 29, 30, 27 and 26,
 the transistors give S21 at 5 GHz of 14.12, 13.50, 14.43 and 13.94 dB, and the model reads
@@ -308,6 +322,17 @@ the transistors give S21 at 5 GHz of 14.12, 13.50, 14.43 and 13.94 dB, and the m
   at typical, slow_hot, fast_cold and slow_cold, and s21_band catches it at typical and
   fast_cold. The fault run simulates s21_band alone, so the model's figures with the fault were
   not taken on the merged netlist.
+- Since run J, M1's current follows its source voltage as well as its gate. At 5 GHz the source
+  swings on Ls and x falls as the cascodes carry more current, so M1's drain-source voltage
+  shrinks at the top of the swing. The law is I(v_gs - eta v_s) T(v_x - v_s) / T(v_x), with
+  T(v) = 1 - exp(-(v - v_01) / v_k1) and v_x = x_b - k_x (sqrt(i) - sqrt(i_bias)), fitted to DC
+  sweeps of the core's current and x against its source from -0.15 to 0.15 V, at gate-source
+  voltages from 0.2 V below to 0.3 V above the bias, in high gain (M1 is the same in both
+  modes). At typical eta is 0.143, v_k1 241 mV, v_01 -108 mV, k_x 2.81 V/sqrt(A) and x_b
+  0.430 V, with an rms error of 1.2 % against the current plus 30 % of the bias current (1.1 to
+  1.4 % at the four corners). The law's own slope against the source at the bias is kept out of
+  gmb, so the small signal is unchanged. x takes M1's current through a pole of its own, high
+  gain's share pole (8.2 to 9.9 ps), in both modes.
 
 ## Search logic
 
@@ -337,6 +362,10 @@ minutes. Run G leaves about a minute of the 25-minute budget. The bursts run at 
 which on a typical run folder moved their gains by 0.02 dB at most against 1e-4 and took a third
 less time; the search's transient runs at reltol 1e-3, the hold and the small-signal analyses
 at 1e-4; the tone bench stays at 1e-4 (see the failures).
+
+Run J, `make signoff` from an empty build/signoff (the layout, the extraction and the venv
+already built), took 20 min 36 s, with 1028 s of carrier_lna's rows and 207 s of faults. The
+model bench's source sweeps add one DC run of about a second a corner.
 
 Run N, `.ci/run` on a clean clone of babdde9, took 19 min 28 s, with 945 s of carrier_lna's rows
 and 187 s of faults; run M took 17 min 56 s with 853 s of rows.
@@ -564,12 +593,31 @@ The failures below were met in building the gain step (run G).
   reverses below about 0.4 V, and a clamp of 1 - exp(-vd / v_k) fitted v_k at its 1 V bound.
   The model then compressed 1.38 dB before the transistors at typical. The clamp now starts at
   v_0, where the drain's current crosses zero (0.39 V in low gain, about 0.05 V in high gain).
-- **The model's low-gain P1dB stays 1.1 to 1.9 dB late.** After the three attempts above, the
-  model's low-gain P1dB is +1.28, +0.69, +1.94 and +1.14 dB from the transistors' at typical,
-  slow_hot, fast_cold and slow_cold in run G, and row model_p1db_error_low stands in signoff/pending
-  with the attempts as its out_of_reach records. The low-gain compression is soft: at
-  -10 dBm and typical the transistors have lost 0.99 dB and the model 0.79 dB, so 0.2 dB
-  between the curves moves the 1 dB point by 1.2 dB. The model's small-signal S21 in low gain
-  is also 0.64 to 0.90 dB above the transistors', against 0.31 to 0.40 dB in high gain, and the
-  gate swing near the low-gain P1dB runs past the 0.45 V either side of the bias over which
-  M1's law is fitted. Neither was followed further.
+- **The model's low-gain P1dB was 0.7 to 1.9 dB late.** After the three attempts above
+  (doc/attempts/), the model's low-gain P1dB was +1.28, +0.69, +1.94 and +1.14 dB from the
+  transistors' at typical, slow_hot, fast_cold and slow_cold in run G, and row
+  model_p1db_error_low stood in signoff/pending. The low-gain compression is soft: at -10 dBm
+  and typical the transistors had lost 0.99 dB and the model 0.79 dB, so 0.2 dB between the
+  curves moved the 1 dB point by 1.2 dB. Probes of the transistors' bursts at typical found the
+  cause (scratch runs, not kept). At -10 dBm in low gain M1's source swings 0.15 V on Ls and x
+  0.15 V, M1's drain-source voltage falls to 0.19 V and its gate-source voltage reaches 0.25 V
+  above the bias. The core alone in low gain, driven at its gate and source with that burst's
+  waveforms and its drain held at its bias, lost 0.75 dB of drain current at -10 dBm against -30 dBm; with its
+  source grounded and the gate-source waveform at its gate it lost 0.16 dB. M1's DC law, which
+  set the model's compression in low gain, was fitted with the source grounded. The model's M1
+  now follows its source voltage as well (Behavioural model), and run H read -0.64, -0.70,
+  -0.45 and -0.94 dB in low gain and +0.37, +0.62, +0.12 and +0.56 dB in high gain.
+- **OpenVAF left the cascode pole out of the compiled model.** With M1's law called inside
+  i_ch's expression, and a ddt (the channel delay) in its argument, the compiled model gave the
+  same S21 at 5 GHz with tau_x at 8.9 ps and at 0 (14.38 dB at typical either way), so the
+  model of run G had no cascode pole. With the law's current held in a variable of its own,
+  tau_x takes effect, and the model's S21 at 5 GHz in high gain reads -0.12 to +0.03 dB from the
+  transistors' in run J, where it read +0.31 to +0.40 dB in run G.
+- **x followed the drain's share pole.** Run H took x's voltage after the drain share's pole,
+  which is 5.4 ps in low gain against 8.9 ps in high gain at typical. x's voltage against the
+  gate's drive at 5 GHz is the same in both modes (0.656 V/V at 160.6 degrees in each at typical, an
+  AC run of the core alone, not kept), and in high gain the drain's current follows it within
+  0.4 degrees. x now takes high gain's share pole in both modes, and run J reads -0.55, -0.62,
+  -0.37 and -0.84 dB in low gain at the four corners, with high gain unchanged. Row
+  model_p1db_error_low is met and left signoff/pending; the three attempts stay in doc/attempts/
+  as its history. slow_cold keeps the least margin, 0.16 dB.
