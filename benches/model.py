@@ -459,9 +459,9 @@ def fit_knee(sweeps, v_d0):
 
 
 def source_law(x, law, v_gs0, gate_voltage, source_voltage):
-    """M1's current against its gate-source and source voltages (carrier_lna_model.va):
-    the channel law at v_gs - eta v_s, times T(v_x - v_s) / T(v_x), with v_x from the law's
-    current at v_s = 0 shifted by the body term."""
+    """M1's current against its gate-source and source voltages, as carrier_lna_model.va has
+    it: the channel law at v_gs - eta v_s, times T(v_x - v_s) / T(v_x). Here v_x follows that
+    law's current; the model takes it from its own current after x's pole."""
     eta, v_k1, v_01, k_x, x_b = x
     i_bias = channel(v_gs0, *law)
     i_sat = channel(gate_voltage - eta * source_voltage, *law)
