@@ -238,6 +238,29 @@ def amplifier(environment, folder):
 
 # BLOCKS: THE CORE AT ITS HELD BIAS, EACH PASSIVE OF THE TOP
 
+def core_feeds(bias, low):
+    """Sources that hold the core's cascode gate, mirror node, switched biases' feeds, vdd and
+    mode inputs at their levels in the amplifier; low is 1 in low gain and 0 in high gain."""
+    return [
+        f"vcvcas cvcas 0 dc {bias['bias_vcas']:.6g}",
+        f"vcicore cicore 0 dc {bias['bias_icore']:.6g}",
+        f"vcish cish 0 dc {bias['bias_ish']:.6g}",
+        f"vcisl cisl 0 dc {bias['bias_isl']:.6g}",
+        f"vcvdd cvdd 0 dc {bias['bias_vdd']:.6g}",
+        f"vcgl cgl 0 dc {low * bias['bias_vdd']:.6g}",
+        f"vcgh cgh 0 dc {(1 - low) * bias['bias_vdd']:.6g}",
+    ]
+
+
+def sweep_table(path, what, rows, columns=2):
+    """A DC sweep written by wrdata, sorted by its swept voltage; a short, narrow or
+    unfinished table fails the bench."""
+    table = np.loadtxt(path)
+    if table.ndim != 2 or table.shape[0] < rows or table.shape[1] < columns or not np.all(np.isfinite(table)):
+        raise BenchError(f"{path.name}: the {what} wrote no table")
+    return table[np.argsort(table[:, 0])]
+
+
 def blocks(environment, folder, bias, mode="high"):
     """y-parameters at 5 GHz of the core (s grounded) and of every passive, the core's
     drain noise with the gate and drain shorted, and its drain current against drain
@@ -254,13 +277,7 @@ def blocks(environment, folder, bias, mode="high"):
         "xcore cg cs cd cvcas cicore cish cisl cgl cgh cvdd 0 lna_core",
         "vcs cs 0 dc 0 ac 0",
         f"vcg cg 0 dc {bias['bias_g']:.6g} ac 0",
-        f"vcvcas cvcas 0 dc {bias['bias_vcas']:.6g}",
-        f"vcicore cicore 0 dc {bias['bias_icore']:.6g}",
-        f"vcish cish 0 dc {bias['bias_ish']:.6g}",
-        f"vcisl cisl 0 dc {bias['bias_isl']:.6g}",
-        f"vcvdd cvdd 0 dc {bias['bias_vdd']:.6g}",
-        f"vcgl cgl 0 dc {low * bias['bias_vdd']:.6g}",
-        f"vcgh cgh 0 dc {(1 - low) * bias['bias_vdd']:.6g}",
+        *core_feeds(bias, low),
         "rcsense cd cdd 1 noisy=0",
         f"vcd cdd 0 dc {bias['bias_d']:.6g} ac 0",
     ]
@@ -329,11 +346,8 @@ def blocks(environment, folder, bias, mode="high"):
 
     sweeps = {}
     for name in [f"knee{index}" for index in range(len(KNEE_GATES))] + ["gate"]:
-        table = np.loadtxt(folder / f"{name}{tag}.txt")
-        if table.ndim != 2 or table.shape[0] < 10 or not np.all(np.isfinite(table)):
-            raise BenchError(f"{name}{tag}.txt: the DC sweep wrote no table")
-        order = np.argsort(table[:, 0])
-        sweeps[name] = (table[order, 0], table[order, 1])
+        table = sweep_table(folder / f"{name}{tag}.txt", "DC sweep", 10)
+        sweeps[name] = (table[:, 0], table[:, 1])
     return values, two_ports, sweeps
 
 
@@ -347,13 +361,7 @@ def source_sweeps(environment, folder, bias):
         "vcs cs 0 dc 0",
         "ecg cgs 0 cs 0 1",
         f"vgs cg cgs dc {bias['bias_g']:.6g}",
-        f"vcvcas cvcas 0 dc {bias['bias_vcas']:.6g}",
-        f"vcicore cicore 0 dc {bias['bias_icore']:.6g}",
-        f"vcish cish 0 dc {bias['bias_ish']:.6g}",
-        f"vcisl cisl 0 dc {bias['bias_isl']:.6g}",
-        f"vcvdd cvdd 0 dc {bias['bias_vdd']:.6g}",
-        "vcgl cgl 0 dc 0",
-        f"vcgh cgh 0 dc {bias['bias_vdd']:.6g}",
+        *core_feeds(bias, 0.0),
         f"vcd cd 0 dc {bias['bias_d']:.6g}",
         ".control",
     ]
@@ -367,11 +375,8 @@ def source_sweeps(environment, folder, bias):
     run_ngspice("\n".join(lines) + "\n", "source", folder)
     sweeps = {}
     for index, step in enumerate(SOURCE_GATES):
-        table = np.loadtxt(folder / f"source{index}.txt")
-        if table.ndim != 2 or table.shape[1] < 4 or table.shape[0] < 50 or not np.all(np.isfinite(table)):
-            raise BenchError(f"source{index}.txt: the source sweep wrote no table")
-        order = np.argsort(table[:, 0])
-        sweeps[step] = (table[order, 0], table[order, 1], table[order, 3])
+        table = sweep_table(folder / f"source{index}.txt", "source sweep", 50, columns=4)
+        sweeps[step] = (table[:, 0], table[:, 1], table[:, 3])
     return sweeps
 
 
