@@ -8,41 +8,43 @@
 
 * SUPPLY AND REFERENCE
 * The supply reaches the on-chip decoupling through a bond wire and the package, since
-* the tank returns its signal current through vdd.
+* the tank returns its signal current through vdd. The IP's vss is its own node, which
+* reaches the board's ground (0) through the downbonds in ports.spice. IREF comes from the
+* microcontroller's bias block on the same die.
 vdd vboard 0 {vdd}
 lbond vboard vbond 1n
 rbond vbond vdd 0.2
-iref vboard iref {10u*iref_scale}
+iref vdd iref {10u*iref_scale}
 
 * CLOCK AND RESET
-* 10 MHz through 100 ohm of driver; rst_n released between clock edges. With 1 ns edges
+* driven on chip, against the IP's vss. 10 MHz through 100 ohm of driver; rst_n released between clock edges. With 1 ns edges
 * ngspice rejected steps after the logic had run ahead in two mismatch samples, which
 * d_cosim cannot undo (time reversal); 2 ns edges avoid it.
-vclk clks 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
+vclk clks vss pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
 rclk clks clk 100
-vrst rsts 0 pwl(0 0 {trel} 0 {trel+1n} {vdd})
+vrst rsts vss pwl(0 0 {trel} 0 {trel+1n} {vdd})
 rrst rsts rst_n 100
 
 * GAIN STEP
 * gain_low sets the mode of the operating point and of every analysis; a transient may
 * raise it at t_step_up and lower it at t_step_down, 2 ns edges through 100 ohm
-vgain gains 0 pwl(0 {vdd*gain_low} {t_step_up} {vdd*gain_low} {t_step_up+2n} {vdd}
+vgain gains vss pwl(0 {vdd*gain_low} {t_step_up} {vdd*gain_low} {t_step_up+2n} {vdd}
 + {t_step_down} {vdd} {t_step_down+2n} {vdd*gain_low})
 rgain gains gain_low 100
 
 * PORTS
 .include ports.spice
 
-* TEST OUTPUTS: one standard-cell input each
-cdone done 0 5f
-ccode0 code0 0 5f
-ccode1 code1 0 5f
-ccode2 code2 0 5f
-ccode3 code3 0 5f
-ccode4 code4 0 5f
-ccode5 code5 0 5f
+* TEST OUTPUTS: one standard-cell input each, on chip
+cdone done vss 5f
+ccode0 code0 vss 5f
+ccode1 code1 vss 5f
+ccode2 code2 vss 5f
+ccode3 code3 vss 5f
+ccode4 code4 vss 5f
+ccode5 code5 vss 5f
 
-xdut rfin p2 iref clk rst_n gain_low done code0 code1 code2 code3 code4 code5 vdd 0 carrier_lna
+xdut rfin p2pad iref clk rst_n gain_low done code0 code1 code2 code3 code4 code5 vdd vss carrier_lna
 
 * RS AT THIS CORNER
 * same geometry as the replica's RS, without mismatch

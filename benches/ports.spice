@@ -1,10 +1,26 @@
-* PORT 1: 50 ohm, off-chip Lg (Q 30), pad
+* THE PACKAGE AND THE PORTS
+* The IP as a wireless microcontroller carries it (the plan's Package and ESD): rfin is a
+* package pin, every ground of the IP returns through the exposed pad's downbonds, and
+* rfout feeds an on-chip mixer. Node 0 is the board's ground, vss the IP's.
+
+* GROUND: the exposed pad's downbonds, shared with the rest of the chip
+ldown vss vdown 0.2n
+rdown vdown 0 0.05
+
+* PORT 1: 50 ohm on the board, the board's match (series Lg and a shunt Lp at the pin, both
+* Q 30), the package pin and bond wire, the pad. Lp takes out the pad's and the ESD diodes'
+* capacitance, which a series Lg alone cannot match (the design notes, run K1).
 vs1 e1 0 dc 0 ac 0 sin(0 {emf_tone} {f_tone} {t_tone})
 rs1 e1 p1 50 noisy=0
-xlg p1 rfin coil l=4.8n q=30
-cpad1 rfin 0 50f
+xlg p1 pin 0 coil l=2.5n q=30
+xlp pin 0 0 coil l=6n q=30 fsr=15g
+lbondin pin bondin 1n
+rbondin bondin rfin 0.1
+cpad1 rfin vss 50f
 
-* PORT 2: pad, 50 ohm
-cpad2 p2 0 50f
-rs2 p2 e2 50 noisy=0
-vs2 e2 0 dc 0 ac 0
+* PORT 2: on chip, the pad and the mixer's 50 ohm input, both referenced to the IP's vss
+cpad2 p2pad vss 50f
+rs2 p2pad e2 50 noisy=0
+vs2 e2 vss dc 0 ac 0
+* p2 reads port 2's voltage against the IP's vss, for every bench and the noise analysis
+ep2 p2 0 p2pad vss 1
