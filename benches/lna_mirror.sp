@@ -18,7 +18,7 @@ xcasd1 nmid nmid 0 0 sg13_lv_nmos w=8u l=0.13u ng=4
 rcas ncas vcas 1k
 
 * M1's source returns through the amplifier's own Ls, with its DC resistance and the route's
-xls s 0 0 coil l=0.55n q=12 rfeed=0.45
+xls s 0 0 coil l=0.62n q=12 rfeed=0.45
 
 * high gain: the switched M2 cells' bias is fed as the DAC's copy feeds it, M3's is pulled down
 iish vdd ish {icas_a}

@@ -6,13 +6,17 @@
 * GROUND: the exposed pad's downbonds, shared with the rest of the chip
 ldown vss vdown 0.2n
 rdown vdown 0 0.05
+* the substrate's own path to the exposed pad through the die attach, a few hundred ohms.
+* Without it nothing damps the package's ring at tens of GHz, and the transient stalled at
+* 11 ns at typical (the design notes, run K1).
+rsub vss 0 200
 
 * PORT 1: 50 ohm on the board, the board's match (series Lg and a shunt Lp at the pin, both
 * Q 30), the package pin and bond wire, the pad. Lp takes out the pad's and the ESD diodes'
 * capacitance, which a series Lg alone cannot match (the design notes, run K1).
 vs1 e1 0 dc 0 ac 0 sin(0 {emf_tone} {f_tone} {t_tone})
 rs1 e1 p1 50 noisy=0
-xlg p1 pin 0 coil l=2.5n q=30
+xlg p1 pin 0 coil l=2.75n q=30
 xlp pin 0 0 coil l=6n q=30 fsr=15g
 lbondin pin bondin 1n
 rbondin bondin rfin 0.1

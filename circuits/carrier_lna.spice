@@ -22,7 +22,7 @@ xclamp g vdd vss gate_clamp
 xcdc g rfin vss cap_rfcmim w=36u l=36u
 * Ls sets Re(Zin) = wT Ls; 0.74 nH with the RF cells whole, where the finger-split netlist
 * needed 0.7 nH. rfeed is M1's drawn source route (0.45 ohm); its 3 pH is left out.
-xls s vss vss coil l=0.55n q=12 rfeed=0.45
+xls s vss vss coil l=0.62n q=12 rfeed=0.45
 xcore g s d vcas icore icash icasl gain_low gain_high vdd vss lna_core
 
 * CASCODE BIAS
@@ -39,7 +39,7 @@ xccas vcas vss cap_cmim w=40u l=40u
 * The MIM corners move the tank by about 3 % either way, so S22 holds -10 dB over the
 * band only at a low loaded Q. Rdq (1.7 kohm) and Ld's loss (1.1 kohm) load the drain,
 * and Rout loads the port side.
-xld vdd d vss coil l=2.78n q=12
+xld vdd d vss coil l=2.75n q=12
 xrdq vdd d vss rppd w=1u l=6.2u b=0
 * C1 : C2 taps the 50 ohm load up to the drain and centres the tank at 5 GHz
 xc1 d rfout vss cap_rfcmim w=13.4u l=13.4u  $ bottom plate on the 50 ohm side
