@@ -14,7 +14,7 @@ MERGED := $(BUILD)/merged/lna_core.spice
 
 CROSSINGS := ff_hot_low,ss_hot_low,ff_cold_high,ss_cold_low,tt_1v08,tt_1v32,ss_hot_low_iref_low,ss_hot_low_iref_high,ff_cold_high_iref_low,ff_cold_high_iref_high
 
-.PHONY: all cosim layout merged venv test pytest signoff typical crossings comparator_loop compression temperature supply_code datasheet clean
+.PHONY: all cosim layout merged venv test pytest signoff typical crossings comparator_loop compression temperature supply_code offchip datasheet clean
 
 all: cosim layout merged
 
@@ -121,6 +121,17 @@ supply_code: all venv
 	git describe --always --dirty > $(BUILD)/supply_code.commit
 	$(WITH_VENV) signoff sim benches/characterisation.toml supply_code --corner typical --samples 0 --out $(BUILD)/supply_code
 	$(WITH_VENV) python3 benches/characterisation_table.py supply_code $(BUILD)/supply_code $(BUILD)/supply_code.commit doc/plots/supply_code.png > doc/supply_code.md
+
+# outside CI: the rf bench at typical with rfout's 50 ohm load on the board, for the datasheet's
+# K and mu; the deck is benches/rf.sp with the off-chip port switched in at the hold
+offchip: all venv
+	mkdir -p $(BUILD)/offchip
+	sed -e 's|^\.include frame\.spice$$|.include ../../benches/frame.spice|' \
+	    -e 's|^alterparam hold=1$$|alterparam hold=1\nalterparam output_off_chip=1|' benches/rf.sp > $(BUILD)/offchip/rf.sp
+	@grep -q '^alterparam output_off_chip=1$$' $(BUILD)/offchip/rf.sp && grep -q '^\.include \.\./\.\./benches/frame\.spice$$' $(BUILD)/offchip/rf.sp \
+	  || { echo "ERROR: benches/rf.sp no longer has the lines that make offchip edits"; exit 1; }
+	git describe --always --dirty > $(BUILD)/offchip.commit
+	$(WITH_VENV) signoff sim benches/offchip.toml rf_offchip --corner typical --samples 0 --out $(BUILD)/offchip/run
 
 # outside CI: plots, Touchstone files and the figures table of doc/datasheet.md, from the
 # sign-off runs in build/signoff (make signoff) and the drawn leaves

@@ -5,6 +5,7 @@
 .param emf_tone=0 f_tone=5g t_tone=1u
 .param iref_scale=1
 .param gain_low=0 t_step_up=1 t_step_down=2
+.param output_off_chip=0
 
 * SUPPLY AND REFERENCE
 * The supply reaches the on-chip decoupling through a bond wire and the package, since

@@ -22,9 +22,22 @@ lbondin pin bondin 1n
 rbondin bondin rfin 0.1
 cpad1 rfin vss 50f
 
+.if (output_off_chip == 0)
 * PORT 2: on chip, the pad and the mixer's 50 ohm input, both referenced to the IP's vss
 cpad2 p2pad vss 50f
 rs2 p2pad e2 50 noisy=0
 vs2 e2 vss dc 0 ac 0
 * p2 reads port 2's voltage against the IP's vss, for every bench and the noise analysis
 ep2 p2 0 p2pad vss 1
+.else
+* PORT 2 OFF CHIP: rfout's pad, pin and bond wire, the 50 ohm load on the board, and a
+* downbond of its own beside the shared one for the output's return
+cpad2 p2pad vss 50f
+lbondout p2pad bondout 1n
+rbondout bondout p2pin 0.1
+rs2 p2pin e2 50 noisy=0
+vs2 e2 0 dc 0 ac 0
+ldownout vss vdownout 0.2n
+rdownout vdownout 0 0.05
+ep2 p2 0 p2pin 0 1
+.endif
