@@ -15,5 +15,5 @@ def instance(path, name):
 def test_mirror_bench_uses_the_amplifiers_source_coil():
     amplifier = instance("circuits/carrier_lna.spice", "xls")
     bench = instance("benches/lna_mirror.sp", "xls")
-    assert amplifier[3:] == bench[3:]
+    assert amplifier[amplifier.index("coil"):] == bench[bench.index("coil"):]
     assert any(re.fullmatch(r"rfeed=\S+", word) for word in bench)
