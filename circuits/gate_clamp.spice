@@ -5,7 +5,7 @@
 * 25 mA either way. The kit's antenna diodes are modelled for reverse bias only, so the
 * clamp uses the kit's smallest ESD diodes.
 * FORWARD STRING, g to vss: two p+ in n-well diodes, each in its own well. Two stay off at
-* M1's VGS at 85 C (about 0.35 V each) and carry 25 mA at about 1.2 V each with their
+* M1's VGS at 85 C (about 0.37 V each) and carry 25 mA at about 1.2 V each with their
 * 8.3 ohm; three would pass 3 V at 25 mA in the cold, one conducts at M1's VGS
 xf1 nf g vss diodevdd_2kv
 xf2 vss nf vss diodevdd_2kv  $ its well on vss, so its well diode is shorted
