@@ -10,8 +10,10 @@ measure. Rows R12 to R16 come from a later review of the first build, which read
 benches and notes and ran short simulations to show each case. Rows R17 to R23 come from a review
 of the drawn core, which did the same on its extraction, and row R23m gathers its lesser findings.
 Rows G1 to G5 come from the review of the gain step's plan, worked with short decks on a merged
-extraction of the core at a fixed bias. The runs named in the last column are those of the
-design notes.
+extraction of the core at a fixed bias. Rows R24 to R30 come from the review of the core as
+drawn and of the package plan; R24, R25, R28 and R30 are covered here, and R26, R27 and R29,
+which need the zap bench and a supply clamp, are not built yet. The runs named in the last
+column are those of the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -290,4 +292,40 @@ design notes.
        restores 35 cells from 224 one-finger devices, the nine M3 and nine switched M2 cells
        among them.
      - tests/test_merge_rf.py; run G on the merged netlist (every row above)
-
+   * - R24
+     - The stability rows held only on an ideal ground. At typical, with the IP's vss reaching
+       the board through 0.1 nH and the 50 ohm load referenced to the board, K fell to 0.81 at
+       15.2 GHz and mu to 0.99.
+     - serious
+     - Every bench holds the IP in its package (benches/ports.spice): downbonds of 0.2 nH and
+       0.05 ohm under vss, rfin through the pin and bond wire, rfout's load on chip and
+       referenced to vss. ``make offchip`` runs the load on the board with a second downbond
+       beside the shared one. It reads K 0.18 and mu 0.82 at typical, so the datasheet requires
+       the load on chip, and the case stands in signoff/pending.
+     - run L: rollett_k, stability_mu, rollett_k_low and stability_mu_low at every corner in
+       the package; run O1 for the load on the board
+   * - R25
+     - rfin had no protection, and the kit's diodes took the match apart. With diodevdd_2kv and
+       diodevss_2kv at rfin and only Lg retuned, S11 was -4.3 dB at typical.
+     - serious
+     - The diodes sit at the pad. No series Lg can match the protected input, whose real part
+       at the pad is about 18 ohm, so the board's match is Lg (2.75 nH) and a shunt Lp (6 nH)
+       at the pin, with Ls at 0.62 nH and Ld at 2.75 nH.
+     - run L: s11_band, s21_band, s22_band, nf_band and the low-gain rows at every corner; run
+       K1 for the series-only and on-chip-coil cases
+   * - R28
+     - A secondary clamp costs about 50 fF at g, and the kit's antenna diodes do not clamp in
+       forward.
+     - moderate
+     - gate_clamp uses the kit's ESD diodes only, two diodevdd_2kv in series from g to vss and
+       a diodevss_2kv from vss to g, and the match takes in their capacitance. The clamp's own
+       bench holds it under 3 V at 25 mA each way and under 10 nA at 0.78 V and 85 C, and a
+       fault with one forward diode fails the leakage row.
+     - run L: clamp_forward, clamp_reverse and clamp_leakage at every corner, and the fault
+       clamp_string_one_diode_short
+   * - R30
+     - The plan's noise target with protection (2.0 dB) was below its own budget, about 2.3 dB
+       at slow_hot.
+     - moderate
+     - The target with protection is 2.3 dB at every corner. The specification's row is 4.0 dB.
+     - run L: nf_band at slow_hot, the highest corner

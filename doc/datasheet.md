@@ -21,8 +21,8 @@ measured silicon.
 
 | pin | direction | description |
 |---|---|---|
-| rfin | in | RF input, 50 ohm through the off-chip Lg; DC-blocked on chip by Cdc; no ESD protection device |
-| rfout | out | RF output, 50 ohm, the tap of the drain tank; held at ground by about 590 ohm |
+| rfin | in | RF input, 50 ohm through the board's Lg and Lp; DC-blocked on chip by Cdc; primary ESD diodes at the pad, a clamp to vss at M1's gate |
+| rfout | out | RF output, 50 ohm, the tap of the drain tank; held at ground by about 590 ohm; its load must be on chip, referenced to vss |
 | iref | in | bias reference, 10 uA sunk into the pin |
 | clk | in | calibration clock, 10 MHz CMOS; needed only until done rises |
 | rst_n | in | active-low reset; its release starts a calibration |
@@ -31,9 +31,12 @@ measured silicon.
 | code0 to code5 | out | the held DAC code, for test |
 | vdd, vss | supply | 1.2 V nominal |
 
-carrier_lna contains no ESD protection device in this version, and no ESD rating is given for any
-pin. rfin is a bare pad behind the off-chip Lg, DC-blocked on chip by Cdc with M1's gate directly
-behind it, so the pin must be protected on the board or handled as an unprotected input.
+rfin is a package pin and carries the kit's primary diodes, diodevdd_2kv from rfin to vdd and
+diodevss_2kv from vss to rfin. Cdc carries the pad's edge onto M1's gate, so the gate has a
+secondary clamp to vss, never to vdd: two diodevdd_2kv in series from g to vss and one
+diodevss_2kv from vss to g. No ESD rating is given yet. The protection has not been simulated
+against a zap, and no supply clamp of the IP's own is built, so every pin is to be handled as
+unrated.
 
 ## Operating conditions
 
@@ -45,11 +48,35 @@ behind it, so the pin must be protected on the board or handled as an unprotecte
 | calibration clock | | 10 | | MHz |
 | band | 4.8 | | 5.2 | GHz |
 | source and load impedance | | 50 | | ohm |
-| off-chip gate coil Lg (Q at 5 GHz at least 30) | | 4.8 | | nH |
+| board series coil Lg, from the source to the rfin pin (Q at 5 GHz at least 30) | | 2.75 | | nH |
+| board shunt coil Lp, from the rfin pin to ground (Q at 5 GHz at least 30) | | 6 | | nH |
 
-The benches put 50 fF on each pad, because the kit's bondpad model is empty, and feed vdd through
-a bond wire and package of 1 nH and 0.2 ohm onto the on-chip decoupling (22 pF, and three more cells
-of 5.4 pF, each behind 19 ohm, that damp the wire's ring near 1 GHz). The corners are
+Every figure is taken with the IP in its package, as the microcontroller carries it:
+
+| path | model in the benches |
+|---|---|
+| rfin | the board's Lg and Lp (Q 30), then the package pin and bond wire (1 nH, 0.1 ohm), then the pad (50 fF) |
+| vss | the IP's vss reaches the board's ground through the exposed pad's downbonds (0.2 nH, 0.05 ohm), shared with the rest of the chip, and through the substrate and die attach (200 ohm) |
+| vdd | bond wire and package (1 nH, 0.2 ohm) onto the on-chip decoupling |
+| rfout | on chip: the pad (50 fF) and the 50 ohm load, the mixer's input, referenced to vss |
+| iref, clk, rst_n, gain_low, done, code | on chip, referenced to vss |
+
+The kit's bondpad model is empty, so the benches put 50 fF on each pad. The on-chip decoupling
+is 22 pF, and three more cells of 5.4 pF, each behind 19 ohm, damp the supply wire's ring near
+1 GHz.
+
+The protection costs the match its simple form. The pad's 50 fF and the diodes' 54 to 58 fF
+leave the chip's input at about 18 ohm in its real part, which no series coil can bring to
+50 ohm, so the board's match is an L-section: Lp at the pin takes out the pad's capacitance and
+Lg tunes the rest. A shunt coil on chip would do the same at Q 12, but it costs 0.55 dB of noise
+figure at slow_hot (the design notes, runs K1 and K2).
+
+rfout's load must be on chip and referenced to the IP's vss. A 50 ohm load on the board, with
+rfout's pin and bond wire and a second 0.2 nH downbond beside the shared one for its return,
+gives a Rollett K of 0.18 near 10.9 GHz and mu of 0.82 at typical in high gain (K 1.23 and mu
+1.015 in low gain), from run O1 (`make offchip` at commit f5f2926 with the
+target added). The IP has one ground net, so an output taken off chip shares the downbonds under
+M1's source, and it is not unconditionally stable. This is listed in signoff/pending. The corners are
 typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, worst-case passives), fast_cold (ff,
 1.32 V, -40 C, best-case passives) and slow_cold (ss, 1.08 V, -40 C, worst-case passives).
 

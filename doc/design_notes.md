@@ -276,6 +276,41 @@ there (-7.2 %) is the same as at ss, 85 C (-7.2 %), where MBC's margin is 0.09 V
 shows no sign of either device leaving saturation. No crossing missed a row, so none is listed
 in signoff/pending.
 
+## Package and rfin's protection
+
+Since issue 16 every bench holds the IP as a microcontroller carries it (benches/ports.spice).
+Node 0 is the board's ground and vss is the IP's own, joined by the exposed pad's downbonds
+(0.2 nH, 0.05 ohm) and by the substrate's path through the die attach (200 ohm). rfin is fed
+through the board's match, the package pin and a bond wire of 1 nH and 0.1 ohm, and rfout's
+50 ohm load, its pad and every logic pin sit on chip, referenced to vss. rfin carries the
+kit's diodevdd_2kv and diodevss_2kv, and M1's gate has a clamp to vss (circuits/gate_clamp.spice,
+two diodevdd_2kv in series from g to vss and one diodevss_2kv from vss to g).
+
+- run K1: sweeps of the input network at the held codes (29, 30, 27 and 26 at typical,
+  slow_hot, fast_cold and slow_cold), AC and noise on the rf bench's flattened netlist of commit
+  cf11d56 with the values substituted, scratch decks not kept.
+- run K2: `signoff sim signoff/carrier_lna.toml rf` at the four corners at commit f5f2926, the
+  match as built, on the merged netlist.
+- run O1: `make offchip` at commit f5f2926 with the target added (committed as 846de30).
+
+| figure, run K2 | typical | slow_hot | fast_cold | slow_cold |
+|---|---|---|---|---|
+| S21 minimum in band (dB) | 13.77 | 12.70 | 14.63 | 13.51 |
+| S11 maximum in band (dB) | -12.32 | -10.96 | -12.13 | -12.56 |
+| S22 maximum in band (dB) | -14.26 | -10.85 | -10.41 | -10.38 |
+| NF maximum in band (dB) | 1.57 | 1.97 | 1.21 | 1.29 |
+| K minimum, 0.5 to 20 GHz | 3.31 | 3.45 | 3.29 | 3.48 |
+| mu minimum, 0.5 to 20 GHz | 1.044 | 1.041 | 1.048 | 1.039 |
+| low gain: S11 maximum (dB) | -10.41 | -10.63 | -9.94 | -10.01 |
+| low gain: NF maximum (dB) | 6.11 | 7.05 | 5.15 | 5.28 |
+
+The issue's targets (S11 at most -10 dB, S21 at least 12.5 dB, S22 at most -10 dB and NF at
+most 2.3 dB in band at every corner) hold with 0.96, 0.20, 0.38 and 0.33 dB to spare. The
+match is a series Lg of 2.75 nH and a shunt Lp of 6 nH at the package pin on the board (both
+Q 30), Ls 0.62 nH on chip and Ld 2.75 nH. The downbonds sit in series with Ls in the input loop
+and are tuned in. The 0.2 ohm of the substrate path at 5 GHz and Lp's loss cost about
+0.1 dB of NF against the lossless case (run K1).
+
 ## Behavioural model
 
 This section describes the model of runs M and N, before the gain step, and then what changed.
@@ -621,3 +656,27 @@ The failures below were met in building the gain step (run G).
   -0.37 and -0.84 dB in low gain at the four corners, with high gain unchanged. Row
   model_p1db_error_low is met and left signoff/pending; the three attempts stay in doc/attempts/
   as its history. slow_cold keeps the least margin, 0.16 dB.
+- **A series Lg could not match the protected input.** With the diodes at the pad and the
+  clamp at the gate, the chip's admittance at the pad (the bond wire and Lg taken out) read
+  1.8 + j9.8 mS at typical with Ls at 0.9 nH (run K1). A series inductor reaches 50 ohm only
+  where the real part of that impedance is 50 ohm, and it was 18 ohm. No Ls from 0.01 to 2.6 nH
+  raised the conductance above 1.85 mS while the susceptance stayed between 8.6 and 11.4 mS,
+  so S11 stayed above -7.6 dB for every Lg from 0.5 to 4.5 nH. The plan's larger Ls lowers the
+  conductance instead, because M1's branch already has a real part near its reactance. A
+  shunt coil Lp at the package pin now takes out the pad's and the diodes' capacitance.
+- **An on-chip shunt coil cost 0.55 dB of NF at slow_hot.** Lp on chip at the pad (8.5 nH,
+  Q 12) matched, but gave 2.42 dB at slow_hot (2.17 dB at Q 20, 1.78 dB lossless) with S21
+  12.81 dB and S11 -11.4 dB (run K1). The pad is a high-impedance node, about 440 ohm in
+  parallel, since the chip behind it reads about 40 - j140 ohm, so a shunt loss there costs in
+  that ratio. Lp is on the board at Q 30, beside Lg, and run K2 reads 1.97 dB at slow_hot.
+- **The search's transient stalled once Lp was in.** At typical, ngspice stopped at 11 ns
+  ("timestep too small", node vbond). Lp at 6.2 nH ran, and tighter tolerances on the
+  failing deck stopped at 2 ps. Nothing in the frame damped the ring of the whole chip, supply
+  and ground together, against the board behind 1 nH and 0.2 nH, at tens of GHz. The
+  substrate's path to the exposed pad through the die attach, 200 ohm from vss to the board's
+  ground, damps it, and the failing deck then ran 300 ns at both tolerances (500 ohm did too).
+- **The output taken off chip is not unconditionally stable.** With rfout's load on the board
+  and a second 0.2 nH downbond beside the shared one for its return, K falls to 0.18 near
+  10.9 GHz and mu to 0.82 at typical in high gain (run O1). The IP has one ground net, so the
+  load's return current shares the downbonds under M1's source, the case of R24. Not fixed:
+  signoff/pending holds it, and the datasheet requires the load on chip.
