@@ -2,7 +2,7 @@ carrier-lna calibration: search, hold, core gm times RS, supply power
 .include frame.spice
 
 * typical gm x RS without mismatch, from this bench at the typical corner on the extracted core
-.param gmr_typical=1.7415
+.param gmr_typical=1.7558
 .csparam vsupply={vdd}
 .csparam period={tclk}
 .csparam gmr_ref={gmr_typical}
