@@ -31,6 +31,14 @@ PASSIVES = {
     "xrout": ("rfout", "vss"),
 }
 GROUND = {"vss", "vdd", "0"}
+
+# rfin's protection in carrier_lna: nodes, kit device or cell, and the node whose shunt it
+# joins in the model. Each is measured whole at its bias, since the diodes' charge follows it.
+PROTECTION = {
+    "xesdp": (("vdd", "rfin", "vss"), "diodevdd_2kv", "rfin"),
+    "xesdn": (("vdd", "rfin", "vss"), "diodevss_2kv", "rfin"),
+    "xclamp": (("g", "vdd", "vss"), "gate_clamp", "g"),
+}
 SWEEP_DBM = np.arange(-40.0, 0.5, 1.0)
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -81,17 +89,49 @@ def inline(path, skip):
     return "\n".join(lines) + "\n"
 
 
-def top_instances():
-    """The passive instance lines of carrier_lna, as written in its schematic."""
+def instance_lines(names):
+    """The named instance lines of carrier_lna, as written in its schematic."""
     found = {}
     for line in (ROOT / "circuits/carrier_lna.spice").read_text().splitlines():
         tokens = line.split("$")[0].split()
-        if tokens and tokens[0].lower() in PASSIVES:
+        if tokens and tokens[0].lower() in names:
             found[tokens[0].lower()] = tokens
-    missing = set(PASSIVES) - set(found)
+    missing = set(names) - set(found)
     if missing:
         raise BenchError(f"carrier_lna has no instance {', '.join(sorted(missing))}")
     return found
+
+
+def top_instances():
+    """The passive instance lines of carrier_lna."""
+    return instance_lines(PASSIVES)
+
+
+def protection_instances():
+    """rfin's protection instance lines of carrier_lna, each on the nodes and of the kind the
+    model takes it as."""
+    found = instance_lines(PROTECTION)
+    for name, (nodes, kind, _) in PROTECTION.items():
+        written = tuple(token.lower() for token in found[name][1:])
+        if written != (*nodes, kind):
+            raise BenchError(f"{name} is '{' '.join(written)}', and the model takes it as '{' '.join((*nodes, kind))}'")
+    return found
+
+
+def dut_nodes():
+    """The frame's nodes on carrier_lna's rfin, rfout and vss, where the model is placed."""
+    header = re.search(r"^\s*\.subckt\s+carrier_lna\s+(.*)$", (ROOT / "circuits/carrier_lna.spice").read_text(),
+                       re.IGNORECASE | re.MULTILINE)
+    lines = [line.split("$")[0].split() for line in (ROOT / "benches/frame.spice").read_text().splitlines()]
+    duts = [tokens for tokens in lines if tokens and tokens[0].lower() == "xdut"]
+    if not header or len(duts) != 1:
+        raise BenchError("the frame has no single xdut, or carrier_lna no .subckt line")
+    ports = header.group(1).lower().split()
+    dut = duts[0]
+    if len(dut) != len(ports) + 2 or dut[-1].lower() != "carrier_lna":
+        raise BenchError("the frame's xdut does not match carrier_lna's ports")
+    nodes = dict(zip(ports, (token.lower() for token in dut[1:-1])))
+    return nodes["rfin"], nodes["rfout"], nodes["vss"]
 
 
 def frame(folder):
@@ -139,24 +179,26 @@ def head(environment):
     return f".include {header}\n.include {netlist}\n"
 
 
-# S21 AND NOISE AT 5 GHZ, THE SAME FOR THE TRANSISTORS AND THE MODEL
+# S21, S11 AND NOISE AT 5 GHZ, THE SAME FOR THE TRANSISTORS AND THE MODEL
 
 def small_signal(suffix=""):
-    """Control lines for S21 and the input noise at 5 GHz, printed with a name suffix."""
+    """Control lines for S21, S11 and the input noise at 5 GHz, printed with a name suffix."""
     return f"""alter vs1 acmag=1
 alter vs2 acmag=0
 ac lin 1 5g 5g
 let s21_re{suffix} = 2*real(v(p2))
 let s21_im{suffix} = 2*imag(v(p2))
-print s21_re{suffix} s21_im{suffix}
+let s11_re{suffix} = 2*real(v(p1)) - 1
+let s11_im{suffix} = 2*imag(v(p1))
+print s21_re{suffix} s21_im{suffix} s11_re{suffix} s11_im{suffix}
 noise v(p2) vs1 lin 1 5g 5g
 let inoise_5g{suffix} = inoise_spectrum
 print inoise_5g{suffix}"""
 
 
 SMALL_SIGNAL = small_signal()
-SMALL_SIGNAL_NAMES = ["s21_re", "s21_im", "inoise_5g"]
-BIAS_NAMES = ["bias_g", "bias_d", "bias_vcas", "bias_icore", "bias_ish", "bias_isl", "bias_vdd"]
+SMALL_SIGNAL_NAMES = ["s21_re", "s21_im", "s11_re", "s11_im", "inoise_5g"]
+BIAS_NAMES = ["bias_g", "bias_d", "bias_vcas", "bias_icore", "bias_ish", "bias_isl", "bias_vdd", "bias_rfin"]
 
 
 # HOLD: THE CODE DRIVEN INTO THE ANALOG, READ BACK FROM THE DAC'S INPUTS
@@ -187,8 +229,10 @@ let bias_icore{suffix} = v(xdut.icore)
 let bias_ish{suffix} = v(xdut.icash)
 let bias_isl{suffix} = v(xdut.icasl)
 let bias_vdd{suffix} = v(vdd)
+let bias_rfin{suffix} = v(rfin)
+let bias_vss{suffix} = v(vss)
 print code_held bias_g{suffix} bias_d{suffix} bias_vcas{suffix} bias_icore{suffix}
-print bias_ish{suffix} bias_isl{suffix} bias_vdd{suffix}
+print bias_ish{suffix} bias_isl{suffix} bias_vdd{suffix} bias_rfin{suffix} bias_vss{suffix}
 
 """
 
@@ -227,11 +271,13 @@ def amplifier(environment, folder):
     text = run_ngspice(deck, "amplifier", folder)
     names = ["code", "code_held"]
     for suffix in ("", "_low"):
-        names += [name + suffix for name in BIAS_NAMES + SMALL_SIGNAL_NAMES]
+        names += [name + suffix for name in BIAS_NAMES + SMALL_SIGNAL_NAMES + ["bias_vss"]]
     values = printed(text, names, "amplifier.sp")
     modes = {}
     for mode, suffix in (("high", ""), ("low", "_low")):
-        modes[mode] = {name: values[name + suffix] for name in BIAS_NAMES + SMALL_SIGNAL_NAMES}
+        # the blocks are held against their own vss, which sits on the downbonds' drop
+        modes[mode] = {name: values[name + suffix] - values["bias_vss" + suffix] for name in BIAS_NAMES}
+        modes[mode].update({name: values[name + suffix] for name in SMALL_SIGNAL_NAMES})
         modes[mode]["code"] = values["code"]
     return modes
 
@@ -262,15 +308,18 @@ def sweep_table(path, what, rows, columns=2):
 
 
 def blocks(environment, folder, bias, mode="high"):
-    """y-parameters at 5 GHz of the core (s grounded) and of every passive, the core's
-    drain noise with the gate and drain shorted, and its drain current against drain
-    voltage and against gate voltage, in one gain mode. The switched biases' feeds and the
-    core's vdd are held at their levels in the amplifier."""
+    """y-parameters at 5 GHz of the core (s grounded) and of every passive, the admittance of
+    each of rfin's protection instances at its node's bias, the core's drain noise with the
+    gate and drain shorted, and its drain current against drain voltage and against gate
+    voltage, in one gain mode. The switched biases' feeds and the core's vdd are held at
+    their levels in the amplifier."""
     instances = top_instances()
+    protection = protection_instances()
     tag = "" if mode == "high" else f"_{mode}"
     low = 1.0 if mode == "low" else 0.0
     lines = [f"carrier-lna model bench: blocks at the held bias, {mode} gain", head(environment)]
     lines.append(f".include {ROOT}/circuits/coils.spice")
+    lines.append(f".include {ROOT}/circuits/gate_clamp.spice")
 
     # core
     lines += [
@@ -291,7 +340,15 @@ def blocks(environment, folder, bias, mode="high"):
         lines.append(f"v{name}_a {name}_a 0 dc 0 ac 0")
         lines.append(f"v{name}_b {name}_b 0 dc 0 ac 0")
 
-    sources_a = ["vcg"] + [f"v{name}_a" for name in instances]
+    # protection, each with its signal node on a source at that node's bias
+    level = {"rfin": bias["bias_rfin"], "g": bias["bias_g"]}
+    lines.append(f"vpvdd pvdd 0 dc {bias['bias_vdd']:.6g} ac 0")
+    for name, (nodes, kind, node) in PROTECTION.items():
+        test_nodes = [{"vdd": "pvdd", "vss": "0"}.get(each, f"{name}_a") for each in nodes]
+        lines.append(" ".join([name] + test_nodes + [kind]))
+        lines.append(f"v{name}_a {name}_a 0 dc {level[node]:.6g} ac 0")
+
+    sources_a = ["vcg"] + [f"v{name}_a" for name in instances] + [f"v{name}_a" for name in protection]
     sources_b = ["vcd"] + [f"v{name}_b" for name in instances]
     control = [".control"]
     everything = sources_a + sources_b + ["vcs"]
@@ -343,6 +400,8 @@ def blocks(environment, folder, bias, mode="high"):
     for name in instances:
         a, b = f"v{name}_a", f"v{name}_b"
         two_ports[name] = np.array([[y("a", a), y("b", a)], [y("a", b), y("b", b)]])
+    for name in protection:
+        two_ports[name] = y("a", f"v{name}_a")
 
     sweeps = {}
     for name in [f"knee{index}" for index in range(len(KNEE_GATES))] + ["gate"]:
@@ -516,6 +575,17 @@ def fit_source(sweeps, p, temperature):
             "gmb_law": -p["gm"] / p["gm_dc"] * slope_s, "source_fit_rms": float(np.sqrt(np.mean(fit.fun ** 2)))}
 
 
+def protection_of(two_ports):
+    """rfin's protection as the model takes it: at rfin and at g, a susceptance that joins the
+    node's shunt and a conductance of its own to vss (mostly the diodes' series resistance)."""
+    charge = {"rfin": 0j, "g": 0j}
+    loss = {"rfin": 0.0, "g": 0.0}
+    for name, (_, _, node) in PROTECTION.items():
+        charge[node] += 1j * two_ports[name].imag
+        loss[node] += two_ports[name].real
+    return charge, loss
+
+
 def parameters(values, two_ports, sweeps, bias, temperature):
     p = {}
     shunt = {"rfin": 0j, "g": 0j, "s": 0j, "d": 0j, "rfout": 0j}
@@ -583,6 +653,12 @@ def parameters(values, two_ports, sweeps, bias, temperature):
     gate_part = four_kt * p["r_g"] * abs(y_core[1, 0]) ** 2
     p["gamma"] = max(values["id_noise"] ** 2 - gate_part, 0.0) / (four_kt * p["gm"] * abs(share) ** 2)
 
+    charge, loss = protection_of(two_ports)
+    for node in charge:
+        add_shunt(node, charge[node])
+    p["g_in"] = max(loss["rfin"], 0.0)
+    p["g_g"] = max(loss["g"], 0.0)
+
     for node, key in (("rfin", "c_in"), ("g", "c_g"), ("s", "c_s"), ("rfout", "c_out")):
         p[key] = max(shunt[node].imag / OMEGA, 0.0)
     p["c_d"] = max(shunt["d"].imag / OMEGA, 0.0)
@@ -598,7 +674,7 @@ def parameters(values, two_ports, sweeps, bias, temperature):
 
 
 # M1 and its gate network are the same in both modes, so low gain takes them from high gain
-M1_KEYS = ("r_g", "c_gs", "c_gb", "gm", "tau", "gmb", "r_b", "gamma", "c_g", "c_s",
+M1_KEYS = ("r_g", "c_gs", "c_gb", "gm", "tau", "gmb", "r_b", "gamma", "c_g", "g_g", "c_s",
            "i_spec", "v_t", "n_sub", "theta", "v_gs0", "gm_dc", "channel_fit_rms",
            "eta", "v_k1", "v_01", "k_x", "x_b", "gmb_law", "source_fit_rms", "tau_v")
 
@@ -619,16 +695,17 @@ def low_gain_parameters(high, high_values, values, two_ports, sweeps, bias, temp
 
 # THE MODEL
 
-MODEL_KEYS = ("c_in", "c_dc", "r_dc", "c_g", "r_b", "r_g", "c_gs", "c_gb", "c_gd", "l_s", "r_ls", "c_s", "gm", "tau", "gmb", "gamma",
+MODEL_KEYS = ("c_in", "g_in", "c_dc", "r_dc", "c_g", "g_g", "r_b", "r_g", "c_gs", "c_gb", "c_gd", "l_s", "r_ls", "c_s", "gm", "tau", "gmb", "gamma",
               "i_spec", "v_t", "n_sub", "theta", "v_gs0", "gm_dc", "eta", "v_k1", "v_01", "k_x", "x_b", "gmb_law",
               "v_d0", "v_k", "k_slope", "v_0",
               "steer", "tau_x", "tau_v", "i_c2", "c_d", "g_d", "l_d", "r_ld", "r_dq", "c_1", "r_c1", "c_2", "r_c2", "c_out", "r_out")
 
 
 def model_deck(p, osdi, control, second_tone=None):
-    """The model between the bench's ports; a second tone, (EMF, frequency), comes from a
-    source in series with port 1's."""
+    """The model between the bench's ports, on the frame's nodes of carrier_lna; a second
+    tone, (EMF, frequency), comes from a source in series with port 1's."""
     values = " ".join(f"{key}={p[key]:.6g}" for key in MODEL_KEYS)
+    rfin, rfout, vss = dut_nodes()
     ports = (ROOT / "benches/ports.spice").read_text()
     if second_tone:
         source = "vs1 e1 0 "
@@ -642,7 +719,7 @@ def model_deck(p, osdi, control, second_tone=None):
         f".include {ROOT}/circuits/coils.spice",
         ".param emf_tone=0 f_tone=5g t_tone=0",
         ports,
-        "nlna rfin p2 lna",
+        f"nlna {rfin} {rfout} {vss} lna",
         f".model lna carrier_lna_model {values}",
         ".control",
         f"pre_osdi {osdi}",
@@ -711,7 +788,11 @@ def compression_point(rows):
 
 # TRANSISTORS: TONE BURSTS AT THE HELD CODE
 
+# In the package frame the first step from the held bias failed in most bursts (timestep too
+# small at vbond), and neither rshunt nor looser tolerances cleared it every time. 10 fF from
+# the IP's vss to the board's ground did in every burst tried, and moved the gain by under 0.001 dB.
 BURST_CONTROL = """
+cburst {vss} 0 10f
 .csparam vsupply={{vdd}}
 .control
 {hold}print code_held
@@ -731,7 +812,7 @@ def transistor_burst(environment, folder, code, power, index, mode):
     """Gain of the transistors for one 5 GHz burst from the held bias in one gain mode."""
     held = hold(int(code), f"emf_tone={emf_of(power):.6g}", "t_tone=0", f"gain_low={int(mode == 'low')}")
     tag = "" if mode == "high" else f"_{mode}"
-    control = BURST_CONTROL.format(hold=held, stop=BURST, index=index, tag=tag)
+    control = BURST_CONTROL.format(vss=dut_nodes()[2], hold=held, stop=BURST, index=index, tag=tag)
     deck = f"carrier-lna model bench: a {power:g} dBm tone through the transistors in {mode} gain\n" + head(environment) + frame(folder) + control
     text = run_ngspice(deck, f"burst{tag}{index}", folder)
     printed(text, ["code_held"], f"burst{tag}{index}.sp")
@@ -809,6 +890,9 @@ def main():
     def s21_db(run):
         return 20 * np.log10(abs(run["s21_re"] + 1j * run["s21_im"]))
 
+    def s11_db(run):
+        return 20 * np.log10(abs(run["s11_re"] + 1j * run["s11_im"]))
+
     figures = {"code": high["code"]}
     for suffix, transistors, model, p1db_model, p1db_measured, intercept in (
             ("", high, small, p1db, p1db_transistors, iip3),
@@ -817,6 +901,8 @@ def main():
             f"s21_transistors{suffix}_db": s21_db(transistors),
             f"s21_model{suffix}_db": s21_db(model),
             f"s21_error{suffix}_db": s21_db(model) - s21_db(transistors),
+            f"s11_transistors{suffix}_db": s11_db(transistors),
+            f"s11_model{suffix}_db": s11_db(model),
             f"nf_transistors{suffix}_db": db10(noise_factor(transistors["inoise_5g"])),
             f"nf_model{suffix}_db": db10(noise_factor(model["inoise_5g"])),
             f"p1db{suffix}_in_dbm": p1db_model,
@@ -841,6 +927,10 @@ def main():
         "x_b_v": p["x_b"],
         "source_fit_rms": p["source_fit_rms"],
         "c1_ff": p["c_1"] * 1e15,
+        "c_in_ff": p["c_in"] * 1e15,
+        "c_g_ff": p["c_g"] * 1e15,
+        "g_in_us": p["g_in"] * 1e6,
+        "g_g_us": p["g_g"] * 1e6,
         "c2_ff": p["c_2"] * 1e15,
         "steer": p["steer"],
         "tau_x_ps": p["tau_x"] * 1e12,
@@ -850,6 +940,9 @@ def main():
         "v_k_low_mv": p_low["v_k"] * 1e3,
         "v_0_low_mv": p_low["v_0"] * 1e3,
     })
+    charge, _ = protection_of(two_ports)
+    for node in charge:
+        figures[f"protection_{node}_ff"] = charge[node].imag / OMEGA * 1e15
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for name, parameter_set in (("model_parameters.txt", p), ("model_parameters_low.txt", p_low)):

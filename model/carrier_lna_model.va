@@ -1,22 +1,23 @@
-// Behavioural model of the calibrated carrier-lna at 5 GHz, between rfin and rfout.
+// Behavioural model of the calibrated carrier-lna at 5 GHz, between rfin and rfout, on the IP's vss.
 
 `include "disciplines.vams"
 `include "constants.vams"
 
-module carrier_lna_model(rfin, rfout);
-    inout rfin, rfout;
-    electrical rfin, rfout;
-    electrical cn, g, gi, s, d, tn, ol, nn, xn, xv;
-    branch (s) coil_s;
-    branch (d) coil_d;
-    electrical gnd;
-    ground gnd;
+module carrier_lna_model(rfin, rfout, vss);
+    inout rfin, rfout, vss;
+    electrical rfin, rfout, vss;
+    electrical cn, g, gi, s, d, tn, ol;
+    electrical nn, xn, xv;  // currents held as voltages, on the simulator's ground
+    branch (s, vss) coil_s;
+    branch (d, vss) coil_d;
 
     // INPUT: Cdc into the gate, Rg and Cgs of M1, Ls under the source
     parameter real c_in   = 0    from [0:inf);  // shunt at rfin
+    parameter real g_in   = 0    from [0:inf);  // the ESD diodes' loss at rfin
     parameter real c_dc   = 2p   from (0:inf);
     parameter real r_dc   = 0.1  from (0:inf);
     parameter real c_g    = 0    from [0:inf);  // shunt at the gate
+    parameter real g_g    = 0    from [0:inf);  // the gate clamp's loss
     parameter real r_b    = 25k  from (0:inf);  // gate bias feed, to the AC ground of the mirror
     parameter real r_g    = 5    from (0:inf);
     parameter real c_gs   = 150f from (0:inf);
@@ -109,16 +110,18 @@ module carrier_lna_model(rfin, rfout);
         four_kt = 4 * `P_K * $temperature;
 
         // input network
-        I(rfin) <+ c_in * ddt(V(rfin));
+        I(rfin, vss) <+ c_in * ddt(V(rfin, vss)) + g_in * V(rfin, vss);
+        I(rfin, vss) <+ white_noise(four_kt * g_in, "gin");
         I(rfin, cn) <+ V(rfin, cn) / r_dc;
         I(cn, g) <+ c_dc * ddt(V(cn, g));
-        I(g) <+ c_g * ddt(V(g)) + V(g) / r_b;
-        I(g) <+ white_noise(four_kt / r_b, "rb");
+        I(g, vss) <+ c_g * ddt(V(g, vss)) + g_g * V(g, vss) + V(g, vss) / r_b;
+        I(g, vss) <+ white_noise(four_kt / r_b, "rb");
+        I(g, vss) <+ white_noise(four_kt * g_g, "gg");
         I(g, gi) <+ V(g, gi) / r_g;
         I(g, gi) <+ white_noise(four_kt / r_g, "rg");
         I(gi, s) <+ c_gs * ddt(V(gi, s));
-        I(gi) <+ c_gb * ddt(V(gi));
-        I(s) <+ c_s * ddt(V(s));
+        I(gi, vss) <+ c_gb * ddt(V(gi, vss));
+        I(s, vss) <+ c_s * ddt(V(s, vss));
         V(coil_s) <+ l_s * ddt(I(coil_s)) + r_ls * I(coil_s);
         V(coil_s) <+ white_noise(four_kt * r_ls, "rls");
 
@@ -133,39 +136,39 @@ module carrier_lna_model(rfin, rfout);
         v_gs = V(gi, s);
         v_ch = v_gs - tau * ddt(v_gs);
         i_bias = channel(v_gs0, i_spec, v_t, n_sub, theta, $vt);
-        i_sat = channel(v_gs0 + v_ch - eta * V(s), i_spec, v_t, n_sub, theta, $vt);
+        i_sat = channel(v_gs0 + v_ch - eta * V(s, vss), i_spec, v_t, n_sub, theta, $vt);
         v_x = x_b - k_x * (sqrt(max(i_bias + V(xv), 1e-6)) - sqrt(i_bias));
-        t_x = 1 - limexp(-max(v_x - V(s) - v_01, 1e-4) / v_k1);
+        t_x = 1 - limexp(-max(v_x - V(s, vss) - v_01, 1e-4) / v_k1);
         t_b = 1 - limexp(-max(v_x - v_01, 1e-4) / v_k1);
         i_ch = i_bias + gm / gm_dc * (i_sat * t_x / t_b - i_bias);
         v_knee = v_k * pow(max(i_ch / i_bias, 0.05), k_slope);
-        clamp = (1 - limexp(-(v_d0 - v_0 + V(d)) / v_knee)) / (1 - exp(-(v_d0 - v_0) / v_k));
-        i_m1 = i_ch * clamp - i_bias - (gmb - gmb_law) * V(s) + V(nn);
+        clamp = (1 - limexp(-(v_d0 - v_0 + V(d, vss)) / v_knee)) / (1 - exp(-(v_d0 - v_0) / v_k));
+        i_m1 = i_ch * clamp - i_bias - (gmb - gmb_law) * V(s, vss) + V(nn);
         I(nn) <+ V(nn);
         I(nn) <+ white_noise(four_kt * gamma * gm, "channel");
 
         // M1's current leaves the source whole; the drain takes steer of it after the
-        // cascode node's pole, and the rest returns to the AC ground
+        // cascode node's pole, and the rest returns to vss
         I(xn) <+ V(xn) + tau_x * ddt(V(xn)) - i_m1;
         I(xv) <+ V(xv) + tau_v * ddt(V(xv)) - i_m1;
         I(d, s) <+ steer * V(xn);
-        I(s) <+ -(i_m1 - steer * V(xn));
-        I(d) <+ white_noise(i_c2, "cascode");
+        I(s, vss) <+ -(i_m1 - steer * V(xn));
+        I(d, vss) <+ white_noise(i_c2, "cascode");
 
-        // drain tank, to the AC ground of the supply
-        I(d) <+ c_d * ddt(V(d)) + g_d * V(d);
-        I(d) <+ white_noise(four_kt * g_d, "gd");
+        // drain tank, to vss through the supply's decoupling
+        I(d, vss) <+ c_d * ddt(V(d, vss)) + g_d * V(d, vss);
+        I(d, vss) <+ white_noise(four_kt * g_d, "gd");
         V(coil_d) <+ l_d * ddt(I(coil_d)) + r_ld * I(coil_d);
         V(coil_d) <+ white_noise(four_kt * r_ld, "rld");
-        I(d) <+ V(d) / r_dq;
-        I(d) <+ white_noise(four_kt / r_dq, "rdq");
+        I(d, vss) <+ V(d, vss) / r_dq;
+        I(d, vss) <+ white_noise(four_kt / r_dq, "rdq");
 
         // tapped-capacitor output
         I(d, tn) <+ V(d, tn) / r_c1;
         I(tn, rfout) <+ c_1 * ddt(V(tn, rfout));
         I(rfout, ol) <+ c_2 * ddt(V(rfout, ol));
-        I(ol) <+ V(ol) / r_c2;
-        I(rfout) <+ c_out * ddt(V(rfout)) + V(rfout) / r_out;
-        I(rfout) <+ white_noise(four_kt / r_out, "rout");
+        I(ol, vss) <+ V(ol, vss) / r_c2;
+        I(rfout, vss) <+ c_out * ddt(V(rfout, vss)) + V(rfout, vss) / r_out;
+        I(rfout, vss) <+ white_noise(four_kt / r_out, "rout");
     end
 endmodule

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -46,6 +47,86 @@ def test_top_passives_sit_where_the_model_has_them():
     instances = model.top_instances()
     for name, nodes in model.PASSIVES.items():
         assert tuple(token.lower() for token in instances[name][1:3]) == nodes
+
+
+# PROTECTION AND THE FRAME'S NODES
+
+def test_protection_sits_where_the_model_has_it():
+    found = model.protection_instances()
+    for name, (nodes, kind, _) in model.PROTECTION.items():
+        assert tuple(token.lower() for token in found[name][1:]) == (*nodes, kind)
+
+
+def moved_schematic(tmp_path, monkeypatch, old, new):
+    """A copy of the project's schematic and frame under tmp_path, with one line changed."""
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "benches").mkdir()
+    text = (model.ROOT / "circuits/carrier_lna.spice").read_text()
+    assert text.count(old) == 1
+    (tmp_path / "circuits/carrier_lna.spice").write_text(text.replace(old, new))
+    (tmp_path / "benches/frame.spice").write_text((model.ROOT / "benches/frame.spice").read_text())
+    monkeypatch.setattr(model, "ROOT", tmp_path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("xclamp g vdd vss gate_clamp", "xclamp rfin vdd vss gate_clamp", "model takes it as"),
+    ("xesdn vdd rfin vss diodevss_2kv", "xesdn vdd rfin vss diodevss_4kv", "model takes it as"),
+    ("xesdp vdd rfin vss diodevdd_2kv", "", "no instance xesdp"),
+])
+def test_moved_or_missing_protection_fails(tmp_path, monkeypatch, old, new, message):
+    moved_schematic(tmp_path, monkeypatch, old, new)
+    with pytest.raises(model.BenchError, match=message):
+        model.protection_instances()
+
+
+def test_protection_joins_the_shunts_at_rfin_and_g():
+    omega = model.OMEGA
+    two_ports = {"xesdp": 4e-6 + 1j * omega * 22e-15, "xesdn": 6e-6 + 1j * omega * 33e-15,
+                 "xclamp": 10e-6 + 1j * omega * 50e-15}
+    charge, loss = model.protection_of(two_ports)
+    assert charge["rfin"].imag / omega == pytest.approx(55e-15) and charge["rfin"].real == 0
+    assert charge["g"].imag / omega == pytest.approx(50e-15)
+    assert loss == pytest.approx({"rfin": 10e-6, "g": 10e-6})
+
+
+def test_blocks_hold_the_protection_at_its_bias(tmp_path, monkeypatch):
+    decks = []
+
+    def stop(deck, name, folder):
+        decks.append(deck)
+        raise model.BenchError("stopped")
+
+    monkeypatch.setattr(model, "run_ngspice", stop)
+    bias = {"bias_g": 0.68, "bias_d": 1.17, "bias_vcas": 1.05, "bias_icore": 0.68, "bias_ish": 1.05,
+            "bias_isl": 0.57, "bias_vdd": 1.2, "bias_rfin": 0.0}
+    environment = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    with pytest.raises(model.BenchError, match="stopped"):
+        model.blocks(environment, tmp_path, bias)
+    lines = decks[0].splitlines()
+    for line in ("vpvdd pvdd 0 dc 1.2 ac 0",
+                 "xesdp pvdd xesdp_a 0 diodevdd_2kv", "vxesdp_a xesdp_a 0 dc 0 ac 0",
+                 "xesdn pvdd xesdn_a 0 diodevss_2kv", "vxesdn_a xesdn_a 0 dc 0 ac 0",
+                 "xclamp xclamp_a pvdd 0 gate_clamp", "vxclamp_a xclamp_a 0 dc 0.68 ac 0"):
+        assert line in lines
+    assert "alter vxclamp_a acmag=1" in lines
+
+
+def test_model_sits_on_the_frame_nodes_of_the_transistors(monkeypatch):
+    assert model.dut_nodes() == ("rfin", "p2pad", "vss")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    p = {key: 1.0 for key in model.MODEL_KEYS}
+    deck = model.model_deck(p, "lna.osdi", "op")
+    assert "nlna rfin p2pad vss lna" in deck.splitlines()
+
+
+def test_verilog_a_model_returns_to_its_vss():
+    text = (model.ROOT / "model/carrier_lna_model.va").read_text()
+    assert "module carrier_lna_model(rfin, rfout, vss);" in text
+    # a single node in an access is the simulator's ground: only the helper nodes and the
+    # coils' own branches may use it
+    single = set(re.findall(r"\b[IV]\((\w+)\)", text))
+    assert single <= {"nn", "xn", "xv", "coil_s", "coil_d"}
+    assert "branch (s, vss) coil_s;" in text and "branch (d, vss) coil_d;" in text
 
 
 def test_inline_leaves_out_the_cells(tmp_path):
