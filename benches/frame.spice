@@ -18,18 +18,20 @@ rbond vbond vdd 0.2
 iref vdd iref {10u*iref_scale}
 
 * CLOCK AND RESET
-* driven on chip, against the IP's vss. 10 MHz through 100 ohm of driver; rst_n released between clock edges. With 1 ns edges
+* The drivers are on chip, but their sources stand on the board's ground: on vss, ngspice's
+* first step failed at two crossings (the design notes). The two grounds differ by 0.2 mV.
+* 10 MHz through 100 ohm of driver; rst_n released between clock edges. With 1 ns edges
 * ngspice rejected steps after the logic had run ahead in two mismatch samples, which
 * d_cosim cannot undo (time reversal); 2 ns edges avoid it.
-vclk clks vss pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
+vclk clks 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
 rclk clks clk 100
-vrst rsts vss pwl(0 0 {trel} 0 {trel+1n} {vdd})
+vrst rsts 0 pwl(0 0 {trel} 0 {trel+1n} {vdd})
 rrst rsts rst_n 100
 
 * GAIN STEP
 * gain_low sets the mode of the operating point and of every analysis; a transient may
 * raise it at t_step_up and lower it at t_step_down, 2 ns edges through 100 ohm
-vgain gains vss pwl(0 {vdd*gain_low} {t_step_up} {vdd*gain_low} {t_step_up+2n} {vdd}
+vgain gains 0 pwl(0 {vdd*gain_low} {t_step_up} {vdd*gain_low} {t_step_up+2n} {vdd}
 + {t_step_down} {vdd} {t_step_down+2n} {vdd*gain_low})
 rgain gains gain_low 100
 
