@@ -131,6 +131,9 @@ SHORT = {
     "offset_sigma_corners": "comparator input offset",
     "mirror_ratio": "lna_core M1 to MB current ratio at the typical code",
     "balance_code": "replica_pair balance code, equal branch currents",
+    "clamp_forward": "gate clamp alone, g to vss at 25 mA into g",
+    "clamp_reverse": "gate clamp alone, vss to g at 25 mA out of g",
+    "clamp_leakage": "gate clamp alone, leakage at 0.78 V and 85 C",
 }
 
 # benches that are commands of their own, and where their figures come from
@@ -140,6 +143,9 @@ COMMAND_SOURCES = {
     "sar_flow": "routed layout (OpenROAD)",
     "lu_b": "drawn layout (layout/lu_b.py)",
 }
+
+# decks of the level above that simulate no part of the amplifier's netlist
+DECK_SOURCES = {"clamp": "schematic, the kit's ESD diodes alone"}
 
 # figures of a command bench that come from the transistors rather than the model
 TRANSISTOR_FIGURES = {"model.p1db_transistor_low_dbm": "tone bursts in the model bench"}
@@ -847,6 +853,8 @@ def source(run, config, row):
         return f"{top_netlist(run)}, {TRANSISTOR_FIGURES[row['figure']]}"
     if bench in COMMAND_SOURCES:
         return COMMAND_SOURCES[bench]
+    if config == TOP and bench in DECK_SOURCES:
+        return DECK_SOURCES[bench]
     if bench not in part["benches"] or "deck" not in part["benches"][bench]:
         raise DatasheetError(f"signoff/{config}.toml: row {row['name']} has bench {bench}, which the datasheet can't place")
     netlists = {entry["netlist"] for entries in part["values"].get(row["name"], {}).values() for entry in entries}

@@ -286,6 +286,11 @@ through the board's match, the package pin and a bond wire of 1 nH and 0.1 ohm, 
 kit's diodevdd_2kv and diodevss_2kv, and M1's gate has a clamp to vss (circuits/gate_clamp.spice,
 two diodevdd_2kv in series from g to vss and one diodevss_2kv from vss to g).
 
+- run L: `.ci/run` at commit 6a2da02 on a clean clone with an empty HOME, from an empty build/,
+  the amplifier in its package with rfin's protection, the clamp's bench and fault, and the
+  model in the package frame.
+- run Y: `make crossings` at commit 6a2da02, the crossings in the package frame; its table is
+  generated into doc/crossings.md.
 - run K1: sweeps of the input network at the held codes (29, 30, 27 and 26 at typical,
   slow_hot, fast_cold and slow_cold), AC and noise on the rf bench's flattened netlist of commit
   cf11d56 with the values substituted, scratch decks not kept.
@@ -310,6 +315,26 @@ match is a series Lg of 2.75 nH and a shunt Lp of 6 nH at the package pin on the
 Q 30), Ls 0.62 nH on chip and Ld 2.75 nH. The downbonds sit in series with Ls in the input loop
 and are tuned in. The 0.2 ohm of the substrate path at 5 GHz and Lp's loss cost about
 0.1 dB of NF against the lossless case (run K1).
+
+The gate clamp is measured alone (benches/clamp.sp) with 25 mA driven into g and drawn out of
+it at each corner's temperature. In run L the forward string of two diodevdd_2kv reads at most
+2.42 V, in the cold, and the reverse diodevss_2kv at most 1.17 V, both under 3 V. The leakage is
+judged at 85 C with g held at 0.78 V, 36 mV above M1's highest VGS (0.744 V at cal's hold point
+at ss_hot_low, a scratch print of the first cut), and reads 8.4 nA against 10 nA at every
+corner, since the kit's ESD diode models do not change with the process corner. The string
+leaves little room. Its leakage doubles about every 50 mV (10.7 nA at 0.80 V), and a third
+diode would take the forward voltage to about 3.6 V in the cold, so a higher VGS would need
+another device rather than another diode of the kit's ESD set. The planted fault
+(tests/faults/clamp_string_one_diode_short.patch) leaves one forward diode and leaks 0.76 mA.
+
+The model bench runs the behavioural model in the same frame. The model has a vss terminal, and
+every internal shunt, Ls and the drain tank return to it, under the same downbonds as the
+transistors. rfin's diodes and the gate clamp are measured whole at their bias in the blocks
+deck: their capacitance (about 55 fF at rfin and 50 fF at g at typical) joins c_in and c_g, and
+their loss (about 10 uS at each node) becomes g_in and g_g with thermal noise. The model's S11
+reads 2 to 3 dB lower than the transistors' in high gain: seen from rfin its input resistance is
+about 3.5 ohm higher, because the model drops the real part of the core's y_gd and has no path
+from the drain back to M1's source. No row judges the model's S11.
 
 ## Behavioural model
 
@@ -680,3 +705,29 @@ The failures below were met in building the gain step (run G).
   10.9 GHz and mu to 0.82 at typical in high gain (run O1). The IP has one ground net, so the
   load's return current shares the downbonds under M1's source, the case of R24. Not fixed:
   signoff/pending holds it, and the datasheet requires the load on chip.
+- **ngspice's first step failed with the logic drivers on vss.** In the first crossings run
+  in the package frame the search's transient stopped at 2 ps at tt, 1.08 V and tt, 1.32 V
+  ("timestep too small", node clks), and the helpers' runs met the same at typical and at
+  ss, 85 C, IREF 10 % low. Reltol, the integration method, a maximum step, itl4, 10 fF or 1 pF
+  from vss to the board and a 50 ohm substrate path did not help. The sources of clk, rst_n and
+  gain_low stood on vss, which floats on the downbonds. They now stand on the board's ground,
+  0.2 mV away, and the failing decks of both crossings, and those of ff_hot_low and ss_hot_low,
+  ran 30 ns.
+- **The transistors' tone bursts failed at their first step from the held bias** (timestep too
+  small at vbond), before the two fixes above were in. Removing either ESD diode or the downbond
+  cleared it, and 10 fF from vss to the board's ground cleared every burst tried, moving the gain
+  by under 0.001 dB, so the burst decks of the model bench carry it.
+- **MBC's margin cannot reach 50 mV at ff, 85 C, 1.08 V by the cascode bias.** In cal, M1's and
+  MBC's printed margins add up to V(icore) - V(s) less twice M1's overdrive estimate, plus the
+  drain offset between M1 and MB. That sum is 33 mV at ff_hot_low against 125 mV at ss_hot_low
+  and at least 173 mV elsewhere (package frame, first cut), and the position of vcas only
+  splits it. The three stacks' shared feed is the only bias adjustment that keeps vcash and
+  vcasl equal to vcas; three cuts of it are recorded in doc/attempts/mbc_margin_1.md to 3. At
+  0.71 of the feed MBC reached 50 to 95 mV everywhere else, but M1 fell to -7 mV at ff_hot_low
+  and to 28 mV at ss_hot_low, so the feed was kept and the row stands in signoff/pending. By the
+  model's own saturation voltage MBC has 87 mV and M1 86 mV at ff_hot_low. A fix needs lna_core:
+  a mirror in which MBC's drain is not MB's gate, or a wider M1.
+- **gm·RS at typical moved by +0.8 % in the package frame.** Row gm_r_reference holds the
+  typical run within 1 % of the cal bench's constant, and the frame and the new Ls (whose loss
+  sits under M1's source at DC, while RSB stays matched to the old one) moved it to 1.7558. The
+  constant was taken again from the typical run of the frame.
