@@ -8,13 +8,13 @@ with an rppd resistor RS in the wide side) sits at its constant-gm point. The co
 1/RS, which holds the input match and the noise figure over process and temperature.
 
 ```
-                 off chip  |  on chip
- 50 ohm port --- Lg Q30 ---+- rfin - Cdc -+- g   lna_core   d -+- C1 -+- rfout
-                                          |   M1, M2, M3      |      |
-                                          RB  MB, MBc         Ld Q12 C2
-                                          |   s     vcas      | Rdq  |
-                                        icore |      |        vdd    vss
-                                          ^   Ls Q12 cascode bias
+              board  |  package  |  on chip
+ 50 ohm --- Lg ---+--+- 1 nH ----+- rfin - Cdc -+- g   lna_core   d -+- C1 -+- rfout
+                  Lp               ESD diodes   |   M1, M2, M3      |      |  50 ohm load
+                  |                to vdd, vss  clamp, RB  MB, MBc  Ld Q12 C2 (on chip)
+                 gnd                            |   s     vcas      | Rdq  |
+                                              icore |      |        vdd    vss -- downbonds
+                                                ^   Ls Q12 cascode bias
   iref 10 uA -> current_dac --------------+
                  ^   | va, vb branches
        code[5:0] |   v
@@ -106,13 +106,14 @@ of the gain step.
 | circuits/replica_pair.spice | MA and MR (1 : 4) with RS |
 | circuits/comparator.spice | StrongARM latch with 2 kohm input resistors and 3 pF input capacitors, SR latch, output inverter |
 | circuits/sar_interface.spice | cosimulation of the search logic, its bridges and kit-cell drivers |
-| circuits/carrier_lna.spice | the level above: Cdc, Ls, Ld, Rdq, C1, C2, Rout, the cascode bias stack, gain_low's inverter, damped decoupling |
+| circuits/carrier_lna.spice | the level above: rfin's ESD diodes, the gate clamp, Cdc, Ls, Ld, Rdq, C1, C2, Rout, the cascode bias stack, gain_low's inverter, damped decoupling |
+| circuits/gate_clamp.spice | M1's gate clamp to vss: two of the kit's ESD diodes in series from g to vss and one from vss to g |
 | circuits/coils.spice | lumped coil model: series L and R for Q at 5 GHz, shunt C for self-resonance |
 | rtl/sar_search.sv | reset synchroniser and successive-approximation search |
 | model/carrier_lna_model.va | Verilog-A model of the calibrated amplifier in either gain mode: input match, M1's gm and the drain's share of it past the cascode, the tank and tap, noise, compression by M1's DC law against its gate and source voltages and a one-sided clamp at the drain's knee |
 | flow/ | the search logic through OpenROAD-flow-scripts on ihp-sg13g2, timed at the slow and fast corners with a 5 % derate |
 | layout/ | the klayout.db script that draws lna_core, replica_pair and the comparator, its notes, the LU.b measure, and merge_rf.py, which restores lna_core's RF cells in Magic's extraction |
-| benches/ | cal, rf (both gain modes), tone and mode (gain_low raised and lowered during a tone) decks, the rf bench's post (figures and a Touchstone file for each mode), comparator_ramp (the comparator alone), comparator_loop (the comparator on the replica pair), lna_mirror, replica_balance, the model bench (model.py, with the transistors' tone bursts), the logic's testbench (sar_bench.sv), the crossings configuration with its table script, and the characterisation configuration (temperature, supply current against code) with its table script |
+| benches/ | cal, rf (both gain modes), tone and mode (gain_low raised and lowered during a tone) decks, the rf bench's post (figures and a Touchstone file for each mode), comparator_ramp (the comparator alone), comparator_loop (the comparator on the replica pair), lna_mirror, replica_balance, the model bench (model.py, with the transistors' tone bursts), the logic's testbench (sar_bench.sv), the gate clamp's DC bench (clamp.sp), the package frame (frame.spice, ports.spice), the off-chip output's configuration (offchip.toml), the crossings configuration with its table script, and the characterisation configuration (temperature, supply current against code) with its table script |
 | doc/ | the datasheet and its generator, the design notes, the review, the crossings table |
 | measure/ | S-parameters, Rollett K, mu and noise figure from the simulator's output; tone phasors by DFT over whole periods, compression and intercept points |
 
@@ -133,8 +134,8 @@ extraction leaves out.
 
 | pin | direction | note |
 |---|---|---|
-| rfin | in | 50 ohm through the off-chip Lg (4.8 nH, Q 30), DC-blocked on chip |
-| rfout | out | 50 ohm, tap of the drain tank, about 590 ohm to ground |
+| rfin | in | 50 ohm through the board's Lg (2.75 nH) and shunt Lp (6 nH), Q 30; DC-blocked on chip; the kit's ESD diodes at the pad and a clamp to vss at the gate |
+| rfout | out | 50 ohm, tap of the drain tank, about 590 ohm to ground; its load must be on chip, referenced to vss |
 | iref | in | 10 uA into the pin |
 | clk | in | 10 MHz CMOS, needed only while calibrating |
 | rst_n | in | active low; its release starts calibration |
@@ -176,6 +177,11 @@ at every held code, recorded in doc/temperature.md and doc/supply_code.md with t
 
     make temperature
     make supply_code
+
+The rf bench at typical with rfout's 50 ohm load on the board instead of on chip, for the
+datasheet's K and mu of an output taken off chip:
+
+    make offchip
 
 The datasheet's table, plots and Touchstone files, from the runs that `make signoff` (the second
 half of `make test`) leaves in build/signoff:
