@@ -10,12 +10,12 @@
 * SUPPLY AND REFERENCE
 * The supply reaches the on-chip decoupling through a bond wire and the package, since
 * the tank returns its signal current through vdd. The IP's vss is its own node, which
-* reaches the board's ground (0) through the downbonds in ports.spice. IREF comes from the
-* microcontroller's bias block on the same die.
+* reaches the board's ground (0) through the downbonds in ports.spice. IREF's source stands on
+* the board's supply: from the chip's vdd, the search's transient stopped at 22 ns at typical.
 vdd vboard 0 {vdd}
 lbond vboard vbond 1n
 rbond vbond vdd 0.2
-iref vdd iref {10u*iref_scale}
+iref vboard iref {10u*iref_scale}
 
 * CLOCK AND RESET
 * The drivers are on chip, but their sources stand on the board's ground: on vss, ngspice's

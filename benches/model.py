@@ -788,11 +788,7 @@ def compression_point(rows):
 
 # TRANSISTORS: TONE BURSTS AT THE HELD CODE
 
-# In the package frame the first step from the held bias failed in most bursts (timestep too
-# small at vbond), and neither rshunt nor looser tolerances cleared it every time. 10 fF from
-# the IP's vss to the board's ground did in every burst tried, and moved the gain by under 0.001 dB.
 BURST_CONTROL = """
-cburst {vss} 0 10f
 .csparam vsupply={{vdd}}
 .control
 {hold}print code_held
@@ -812,7 +808,7 @@ def transistor_burst(environment, folder, code, power, index, mode):
     """Gain of the transistors for one 5 GHz burst from the held bias in one gain mode."""
     held = hold(int(code), f"emf_tone={emf_of(power):.6g}", "t_tone=0", f"gain_low={int(mode == 'low')}")
     tag = "" if mode == "high" else f"_{mode}"
-    control = BURST_CONTROL.format(vss=dut_nodes()[2], hold=held, stop=BURST, index=index, tag=tag)
+    control = BURST_CONTROL.format(hold=held, stop=BURST, index=index, tag=tag)
     deck = f"carrier-lna model bench: a {power:g} dBm tone through the transistors in {mode} gain\n" + head(environment) + frame(folder) + control
     text = run_ngspice(deck, f"burst{tag}{index}", folder)
     printed(text, ["code_held"], f"burst{tag}{index}.sp")

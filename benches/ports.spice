@@ -10,6 +10,8 @@ rdown vdown 0 0.05
 * Without it nothing damps the package's ring at tens of GHz, and the transient stalled at
 * 11 ns at typical (the design notes, run K1).
 rsub vss 0 200
+* as little as ngspice needs at the first steps from an operating point; under 0.001 dB of gain
+csub vss 0 10f
 
 * PORT 1: 50 ohm on the board, the board's match (series Lg and a shunt Lp at the pin, both
 * Q 30), the package pin and bond wire, the pad. Lp takes out the pad's and the ESD diodes'
