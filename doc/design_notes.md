@@ -261,20 +261,18 @@ above V(vb), which is the integer part of the balance.
 
 ## Crossings
 
-From run X, in doc/crossings.md, on the merged netlist. Every crossing calibrates in eight cycles, and the
-codes span 13 (ff, -40 C, 1.32 V, wcs passives, IREF 10 % high) to 55 (ss, 85 C, 1.08 V, bcs
-passives, IREF 10 % low), inside 1 to 62. The worst S21 is 13.05 dB, the worst S11 -10.52 dB
-and the worst S22 -11.48 dB, all three at ff, -40 C, 1.32 V, wcs passives, IREF 10 % low; the
-worst NF is 1.68 dB (ff, 85 C, 1.08 V, bcs). Every RF row of the specification and s22_band
-hold at every crossing. gm·RS at tt, 27 C is -0.7 % at 1.08 V and -0.4 % at 1.32 V against the
-typical constant, 0.3 % apart, where the first build gave 3.3 % (R13). The hot crossings with
-bcs passives sit 7.2 to 7.5 % below the typical constant without mismatch, which leaves about
-7.5 % for mismatch there; in run M no sample moved more than 4.5 % from its corner. The
-smallest printed headroom is at ff, 85 C, 1.08 V: M1's margin is 0.04 V and MBC's 0.00 V against
-the overdrive estimate 2·Id/gm, which overstates the overdrive in moderate inversion. gm·RS
-there (-7.2 %) is the same as at ss, 85 C (-7.2 %), where MBC's margin is 0.09 V, so the loop
-shows no sign of either device leaving saturation. No crossing missed a row, so none is listed
-in signoff/pending.
+From run Y, in doc/crossings.md, on the merged netlist in the package frame. Every crossing
+calibrates in eight cycles, and the codes span 13 (ff, -40 C, 1.32 V, wcs passives, IREF 10 %
+high) to 55 (ss, 85 C, 1.08 V, bcs passives, IREF 10 % low), inside 1 to 62. Over the nine
+crossings whose rf run finished, the worst S21 is 13.48 dB and the worst S11 -10.29 dB, both at
+ff, 85 C, 1.08 V, bcs passives, the worst S22 -10.93 dB (ff, -40 C, 1.32 V, wcs passives) and
+the worst NF 1.86 dB (ff, 85 C, 1.08 V); K is at least 3.24 and mu at least 1.036. The rf run at
+tt, 27 C, 1.08 V stopped on the co-simulator's time reversal (the failures below), so that
+crossing has no RF figures, and the sign-off's verdict in doc/crossings.md reads "not measured"
+for every row for that reason. gm·RS spans -7.6 to +2.5 % against the typical constant. The
+smallest printed headroom is at ff, 85 C, 1.08 V, M1's margin 0.04 V and MBC's 0.00 V against
+the overdrive estimate 2·Id/gm, and MBC's is 0.02 V at the fast, cold, high-supply crossings and
+at tt, 1.32 V. signoff/pending holds MBC's margin and the failed crossing.
 
 ## Package and rfin's protection
 
@@ -286,11 +284,12 @@ through the board's match, the package pin and a bond wire of 1 nH and 0.1 ohm, 
 kit's diodevdd_2kv and diodevss_2kv, and M1's gate has a clamp to vss (circuits/gate_clamp.spice,
 two diodevdd_2kv in series from g to vss and one diodevss_2kv from vss to g).
 
-- run L: `.ci/run` at commit 6a2da02 on a clean clone with an empty HOME, from an empty build/,
+- run F: `.ci/run` at commit f46234a on a clean clone with an empty HOME, from an empty build/,
   the amplifier in its package with rfin's protection, the clamp's bench and fault, and the
   model in the package frame.
-- run Y: `make crossings` at commit 6a2da02, the crossings in the package frame; its table is
-  generated into doc/crossings.md.
+- run Y: `make crossings` at commit 6a2da02, the crossings in the package frame before IREF's
+  source moved to the board's supply and the 10 fF went in; its table is generated into
+  doc/crossings.md.
 - run K1: sweeps of the input network at the held codes (29, 30, 27 and 26 at typical,
   slow_hot, fast_cold and slow_cold), AC and noise on the rf bench's flattened netlist of commit
   cf11d56 with the values substituted, scratch decks not kept.
@@ -317,7 +316,7 @@ and are tuned in. The 0.2 ohm of the substrate path at 5 GHz and Lp's loss cost 
 0.1 dB of NF against the lossless case (run K1).
 
 The gate clamp is measured alone (benches/clamp.sp) with 25 mA driven into g and drawn out of
-it at each corner's temperature. In run L the forward string of two diodevdd_2kv reads at most
+it at each corner's temperature. In run F the forward string of two diodevdd_2kv reads at most
 2.42 V, in the cold, and the reverse diodevss_2kv at most 1.17 V, both under 3 V. The leakage is
 judged at 85 C with g held at 0.78 V, 36 mV above M1's highest VGS (0.744 V at cal's hold point
 at ss_hot_low, a scratch print of the first cut), and reads 8.4 nA against 10 nA at every
@@ -731,3 +730,13 @@ The failures below were met in building the gain step (run G).
   typical run within 1 % of the cal bench's constant, and the frame and the new Ls (whose loss
   sits under M1's source at DC, while RSB stays matched to the old one) moved it to 1.7558. The
   constant was taken again from the typical run of the frame.
+- **The search's transient stopped at 22 ns at typical in CI.** A `.ci/run` of commit 6a2da02
+  (run L, stopped there) failed the rf bench at typical ("timestep too small", node iref). IREF's
+  current source stood on the chip's vdd, behind the supply's bond wire. With it on the board's
+  supply, or with 10 fF from vss to the board's ground, the failing deck ran 60 ns. Both are in,
+  and the model bench's bursts take the 10 fF from ports.spice instead of a capacitor of their own.
+- **The co-simulator reversed time at the crossing tt_1v08.** In run Y the rf bench at tt, 27 C,
+  1.08 V printed "time reversal in Icarus Shim VPI" at 751 ns, after ngspice rejected a step that
+  the logic had already taken, which voids the run. The 2 ns edges of clk and rst_n had kept this
+  away before the package frame. The crossing's RF figures are missing from doc/crossings.md, and
+  signoff/pending lists it.
