@@ -717,7 +717,7 @@ def model_deck(p, osdi, control, second_tone=None):
         "carrier-lna behavioural model between the bench's ports",
         f".temp {os.environ['SIGNOFF_TEMP']}",
         f".include {ROOT}/circuits/coils.spice",
-        ".param emf_tone=0 f_tone=5g t_tone=0",
+        ".param emf_tone=0 f_tone=5g t_tone=0 output_off_chip=0",
         ports,
         f"nlna {rfin} {rfout} {vss} lna",
         f".model lna carrier_lna_model {values}",
