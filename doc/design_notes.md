@@ -740,3 +740,8 @@ The failures below were met in building the gain step (run G).
   the logic had already taken, which voids the run. The 2 ns edges of clk and rst_n had kept this
   away before the package frame. The crossing's RF figures are missing from doc/crossings.md, and
   signoff/pending lists it.
+- **Run F's model bench stopped on an undefined parameter.** The model deck includes
+  ports.spice, whose port 2 is chosen by `.if (output_off_chip == 0)`, and the deck did not set
+  output_off_chip, so ngspice stopped at every corner and the five model rows gave no value.
+  The deck sets it now (commit 1c8464d); the model's AC deck of run F then ran, but the whole
+  CI has not been run again since.
