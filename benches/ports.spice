@@ -7,8 +7,8 @@
 ldown vss vdown 0.2n
 rdown vdown 0 0.05
 * the substrate's own path to the exposed pad through the die attach, a few hundred ohms.
-* Without it nothing damps the package's ring at tens of GHz, and the transient stalled at
-* 11 ns at typical (the design notes, run K1).
+* Without it nothing damps the package's ring at tens of GHz, and the search's transient
+* stalled at 11 ns at typical once Lp was in (the design notes).
 rsub vss 0 200
 * as little as ngspice needs at the first steps from an operating point; under 0.001 dB of gain
 csub vss 0 10f

@@ -20,8 +20,8 @@ xclamp g vdd vss gate_clamp
 * Cdc 2 pF: 16 ohm at 5 GHz, tuned out by the off-chip Lg. The bottom plate
 * (second node) is on rfin, where its substrate load adds to the pad's, never on the gate.
 xcdc g rfin vss cap_rfcmim w=36u l=36u
-* Ls sets Re(Zin) = wT Ls; 0.74 nH with the RF cells whole, where the finger-split netlist
-* needed 0.7 nH. rfeed is M1's drawn source route (0.45 ohm); its 3 pH is left out.
+* Ls sets Re(Zin) = wT Ls with the downbonds' 0.2 nH in series; 0.62 nH with the protection
+* and the board's match. rfeed is M1's drawn source route (0.45 ohm); its 3 pH is left out.
 xls s vss vss coil l=0.62n q=12 rfeed=0.45
 xcore g s d vcas icore icash icasl gain_low gain_high vdd vss lna_core
 
