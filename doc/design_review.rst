@@ -302,7 +302,7 @@ column are those of the design notes.
        referenced to vss. ``make offchip`` runs the load on the board with a second downbond
        beside the shared one. It reads K 0.18 and mu 0.82 at typical, so the datasheet requires
        the load on chip, and the case stands in signoff/pending.
-     - run F: rollett_k, stability_mu, rollett_k_low and stability_mu_low at every corner in
+     - run V: rollett_k, stability_mu, rollett_k_low and stability_mu_low at every corner in
        the package; run O1 for the load on the board
    * - R25
      - rfin had no protection, and the kit's diodes took the match apart. With diodevdd_2kv and
@@ -311,7 +311,7 @@ column are those of the design notes.
      - The diodes sit at the pad. No series Lg can match the protected input, whose real part
        at the pad is about 18 ohm, so the board's match is Lg (2.75 nH) and a shunt Lp (6 nH)
        at the pin, with Ls at 0.62 nH and Ld at 2.75 nH.
-     - run F: s11_band, s21_band, s22_band, nf_band and the low-gain rows at every corner; run
+     - run V: s11_band, s21_band, s22_band, nf_band and the low-gain rows at every corner; run
        K1 for the series-only and on-chip-coil cases
    * - R28
      - A secondary clamp costs about 50 fF at g, and the kit's antenna diodes do not clamp in
@@ -321,11 +321,11 @@ column are those of the design notes.
        a diodevss_2kv from vss to g, and the match takes in their capacitance. The clamp's own
        bench holds it under 3 V at 25 mA each way and under 10 nA at 0.78 V and 85 C, and a
        fault with one forward diode fails the leakage row.
-     - run F: clamp_forward, clamp_reverse and clamp_leakage at every corner, and the fault
+     - run V: clamp_forward, clamp_reverse and clamp_leakage at every corner, and the fault
        clamp_string_one_diode_short
    * - R30
      - The plan's noise target with protection (2.0 dB) was below its own budget, about 2.3 dB
        at slow_hot.
      - moderate
      - The target with protection is 2.3 dB at every corner. The specification's row is 4.0 dB.
-     - run F: nf_band at slow_hot, the highest corner
+     - run V: nf_band at slow_hot, the highest corner

@@ -26,13 +26,14 @@ with an rppd resistor RS in the wide side) sits at its constant-gm point. The co
 
 ## Results
 
-All figures are after calibration, from run J of doc/design_notes.md: `make signoff` at commit
-8182c98, which ended SIGNOFF PASS for all four configurations. Outside the model bench its
-figures are those of run G (`.ci/run` at cd30e28 on a clean clone), to the printed digit. lna_core is
-simulated from Magic's extraction with each drawn RF cell restored as one instance
-(layout/merge_rf.py), replica_pair and the comparator from their extraction, and current_dac as
-a schematic. Each corner is run without mismatch, and the calibration again with eight mismatch
-samples a corner. The supply comes in through a bond wire of 1 nH and 0.2 ohm.
+All figures are after calibration, from run V of doc/design_notes.md: `.ci/run` on a clean clone
+at commit a51c52c, which ended SIGNOFF PASS for all four configurations. Every bench holds the
+IP in its package: rfin is fed through the board's Lg and shunt Lp, the package pin and a 1 nH
+bond wire, vss reaches the board through 0.2 nH of downbonds, vdd through 1 nH, and rfout's
+50 ohm load sits on chip. lna_core is simulated from Magic's extraction with each drawn RF cell
+restored as one instance (layout/merge_rf.py), replica_pair and the comparator from their
+extraction, and current_dac as a schematic. Each corner is run without mismatch, and the
+calibration again with eight mismatch samples a corner.
 
 High gain (gain_low low), the specification's rows and the project's own:
 
@@ -40,62 +41,63 @@ High gain (gain_low low), the specification's rows and the project's own:
 |---|---|---|---|---|---|
 | searched code | 1 to 62 | 29 | 30 | 27 | 26 |
 | cycles from reset release to done | at most 8 | 8 | 8 | 8 | 8 |
-| S21, lowest in band (dB) | at least 11 | 13.36 | 12.47 | 14.04 | 12.99 |
-| S11, highest in band (dB) | at most -8 | -13.06 | -13.41 | -12.14 | -12.99 |
-| S22, highest in band (dB) | at most -10 (own row) | -13.95 | -10.45 | -10.59 | -10.30 |
-| NF, highest in band (dB) | at most 4.0 | 1.53 | 1.88 | 1.19 | 1.26 |
-| Rollett K, lowest 0.5 to 20 GHz | above 1 | 3.92 | 4.07 | 3.91 | 4.18 |
-| mu, lowest 0.5 to 20 GHz | above 1 | 1.044 | 1.041 | 1.048 | 1.038 |
-| gm·RS against typical, 8 mismatch samples | within 15 % | -4.1 to +2.8 % | -6.3 to -0.7 % | -3.4 to +2.8 % | -2.7 to +3.1 % |
-| supply power (mW) | at most 10 at typical | 5.29 |  |  |  |
-| 5 GHz tone gain, transient (dB) | at least 11 at typical | 13.92 |  |  |  |
-| S12, highest in band (dB) |  | -32.04 | -31.97 | -32.38 | -32.72 |
-| input P1dB at 5 GHz, model (dBm) | at least -22 | -13.7 | -13.6 | -13.7 | -14.0 |
-| input P1dB at 5 GHz, transistors in 4 ns bursts (dBm) |  | -14.0 | -14.3 | -13.9 | -14.6 |
-| model P1dB minus the transistors' (dB) | within 1 (own row) | +0.37 | +0.62 | +0.12 | +0.56 |
-| input IP3 at 5 GHz, model, two tones (dBm) |  | -0.7 | -1.5 | -0.5 | -2.3 |
-| model S21 minus transistors' at 5 GHz (dB) | within 1 | -0.05 | -0.12 | +0.03 | -0.07 |
+| S21, lowest in band (dB) | at least 11 | 13.77 | 12.70 | 14.62 | 13.51 |
+| S11, highest in band (dB) | at most -8 | -12.31 | -10.95 | -12.14 | -12.56 |
+| S22, highest in band (dB) | at most -10 (own row) | -14.26 | -10.85 | -10.41 | -10.38 |
+| NF, highest in band (dB) | at most 4.0 | 1.57 | 1.97 | 1.21 | 1.29 |
+| Rollett K, lowest 0.5 to 20 GHz | above 1 | 3.31 | 3.45 | 3.29 | 3.48 |
+| mu, lowest 0.5 to 20 GHz | above 1 | 1.044 | 1.041 | 1.048 | 1.039 |
+| gm·RS against typical, 8 mismatch samples | within 15 % | -4.1 to +2.7 % | -6.5 to -1.0 % | -3.4 to +2.8 % | -2.9 to +3.0 % |
+| supply power (mW) | at most 10 at typical | 5.33 |  |  |  |
+| 5 GHz tone gain, transient (dB) | at least 11 at typical | 14.39 |  |  |  |
+| input P1dB at 5 GHz, model (dBm) | at least -22 | -14.1 | -14.0 | -14.3 | -14.6 |
+| model P1dB minus the transistors' (dB) | within 1 (own row) | +0.38 | +0.59 | +0.13 | +0.47 |
+| model S21 minus transistors' at 5 GHz (dB) | within 1 | -0.05 | -0.08 | -0.02 | -0.07 |
 
 Low gain (gain_low high) at the same held code, and gain_low changed during a -20 dBm tone at
 5 GHz, all rows of the project's own:
 
 | figure | limit | typical | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|---|
-| S21 step, high minus low gain, in band (dB) | 10 to 14 (own rows) | 12.39 to 12.64 | 12.35 to 12.59 | 12.45 to 12.64 | 12.52 to 12.68 |
-| S21, lowest in band, low gain (dB) |  | 0.97 | 0.13 | 1.59 | 0.47 |
-| S11, highest in band, low gain (dB) | at most -8 (own row) | -14.33 | -13.65 | -15.02 | -14.66 |
-| S22, highest in band, low gain (dB) |  | -13.62 | -10.34 | -11.14 | -9.97 |
-| NF, highest in band, low gain (dB) | at most 7.5 (own row) | 6.37 | 7.17 | 5.49 | 5.57 |
-| K, lowest, low gain | above 1 (own row) | 27.6 | 26.2 | 29.0 | 25.6 |
-| mu, lowest, low gain | above 1 (own row) | 1.057 | 1.052 | 1.063 | 1.051 |
-| input P1dB, low gain, transistors (dBm) | at least -12 (own row) | -10.0 | -10.9 | -10.1 | -10.8 |
-| input P1dB, low gain, model (dBm) |  | -10.5 | -11.5 | -10.4 | -11.6 |
-| model minus transistors, low gain (dB) | within 1 (own row) | -0.55 | -0.62 | -0.37 | -0.84 |
-| output 500 ns after gain_low rises / falls (dB) | within 0.5 (own rows) | +0.004 / +0.001 | +0.001 / -0.003 | -0.001 / +0.002 | +0.001 / -0.006 |
-| M1's bias 494 ns after the rise / fall (%) | within 1 (own rows) | +0.08 / -0.06 | -0.05 / -0.07 | +0.09 / -0.05 | -0.16 / -0.04 |
+| S21 step, high minus low gain, in band (dB) | 10 to 14 (own rows) | 12.35 to 12.78 | 12.31 to 12.65 | 12.45 to 12.86 | 12.49 to 12.81 |
+| S11, highest in band, low gain (dB) | at most -8 (own row) | -10.42 | -10.64 | -9.94 | -10.01 |
+| NF, highest in band, low gain (dB) | at most 7.5 (own row) | 6.11 | 7.05 | 5.15 | 5.28 |
+| K, lowest, low gain | above 1 (own row) | 26.1 | 27.0 | 25.3 | 25.9 |
+| mu, lowest, low gain | above 1 (own row) | 1.057 | 1.052 | 1.064 | 1.051 |
+| input P1dB, low gain, transistors (dBm) | at least -12 (own row) | -10.4 | -11.2 | -10.5 | -11.2 |
+| model minus transistors, low gain (dB) | within 1 (own row) | -0.59 | -0.71 | -0.28 | -0.78 |
+| output 500 ns after gain_low rises / falls (dB) | within 0.5 (own rows) | -0.000 / +0.000 | +0.013 / -0.002 | +0.000 / +0.006 | -0.001 / -0.010 |
+| M1's bias 494 ns after the rise / fall (%) | within 1 (own rows) | +0.08 / -0.06 | -0.07 / -0.07 | +0.08 / -0.05 | -0.18 / -0.04 |
+
+rfin carries the kit's diodevdd_2kv and diodevss_2kv, and M1's gate a clamp to vss of the kit's
+ESD diodes, measured alone (rows of the project's own):
+
+| figure | limit | typical | slow_hot | fast_cold | slow_cold |
+|---|---|---|---|---|---|
+| gate clamp, g to vss at 25 mA into g (V) | under 3 (own row) | 2.31 | 2.20 | 2.42 | 2.42 |
+| gate clamp, vss to g at 25 mA out of g (V) | under 3 (own row) | 1.10 | 1.05 | 1.17 | 1.17 |
+| gate clamp leakage at 0.78 V, 85 C (nA) | under 10 (own row) | 8.4 | 8.4 | 8.4 | 8.4 |
 
 The search logic passes its Icarus bench with no failure, and the kit's OpenROAD flow routes it
-with no violation, 3.45 ns of setup slack and 0.13 ns of hold slack, the worse of the slow and
-fast corners with a 5 % derate. doc/datasheet.md holds every row with its curves and the layout.
+with no violation. doc/datasheet.md holds every row with its curves, the package frame and the
+layout.
 
 gain_low high selects a second mode for strong signals: nine of M2's twelve cells hand their
 current to a steering cascode M3 into vdd, so a quarter of M1's signal current reaches the tank
-while x, M1's current, the input match and the held code stay as they were. The second table
-gives that mode's rows, all of the project's own. The low-gain NF is high by the nature of
-current steering, and the low-gain P1dB is set by M1's own compression, 3.4 to 4.1 dB above the
-high-gain one.
+while x, M1's current, the input match and the held code stay as they were.
 
-The comparator's offset sigma, the drawn-block rows and the crossings of process, supply,
-temperature, passives and IREF are in doc/design_notes.md and doc/crossings.md; the crossings
-(run X) were run before the gain step. Input P1dB comes from the behavioural model, whose
-compression follows M1's own DC law against its gate and source voltages and the drain's knee,
-all fitted at each corner, and whose drain takes its share of M1's current past the cascode in
-either mode. The model bench also drives the transistors in 4 ns tone bursts at the held code.
-The model's P1dB is +0.12 to +0.62 dB from theirs in high gain and -0.37 to -0.84 dB in low gain,
-within the 1 dB of rows model_p1db_error and model_p1db_error_low; slow_cold's low-gain figure
-keeps 0.16 dB of margin. signoff/pending holds only the two kit-rule items.
-doc/design_review.rst holds the review of the plan, of the first build, of the drawn core and
-of the gain step.
+The protection's capacitance (about 55 fF at the pad and 50 fF at the gate) leaves the chip's
+input with too small a real part for a series coil to match, so the board's match is an
+L-section, Lg of 2.75 nH and a shunt Lp of 6 nH at the pin. rfout's load must be on chip: with the
+load on the board, K falls to 0.18 at typical (run O1, `make offchip`). No ESD rating is given,
+since the zap bench and a supply clamp of the IP's own are not built yet.
+
+signoff/pending lists what is not met: the off-chip output's stability, MBC's 50 mV of headroom
+at every crossing (three recorded attempts in doc/attempts/), the rf run of the crossing
+tt, 1.08 V that the co-simulator voided, and the two kit-rule items. The crossings of process,
+supply, temperature, passives and IREF in the package frame are in doc/crossings.md (run Y).
+doc/design_review.rst holds the review of the plan, of the first build, of the drawn core, of
+the gain step and of the package plan.
 
 ## Blocks
 

@@ -287,6 +287,9 @@ two diodevdd_2kv in series from g to vss and one diodevss_2kv from vss to g).
 - run F: `.ci/run` at commit f46234a on a clean clone with an empty HOME, from an empty build/,
   the amplifier in its package with rfin's protection, the clamp's bench and fault, and the
   model in the package frame.
+- run V: `.ci/run` at commit a51c52c on a clean clone with an empty HOME, from an empty build/,
+  run F's design with the model deck mended. Every configuration ended SIGNOFF PASS, carrier_lna
+  with 38 of 38 rows and 5 of 5 faults, in 23 min 9 s. The datasheet and README come from it.
 - run Y: `make crossings` at commit 6a2da02, the crossings in the package frame before IREF's
   source moved to the board's supply and the 10 fF went in; its table is generated into
   doc/crossings.md.
@@ -316,7 +319,7 @@ and are tuned in. The 0.2 ohm of the substrate path at 5 GHz and Lp's loss cost 
 0.1 dB of NF against the lossless case (run K1).
 
 The gate clamp is measured alone (benches/clamp.sp) with 25 mA driven into g and drawn out of
-it at each corner's temperature. In run F the forward string of two diodevdd_2kv reads at most
+it at each corner's temperature. In run V the forward string of two diodevdd_2kv reads at most
 2.42 V, in the cold, and the reverse diodevss_2kv at most 1.17 V, both under 3 V. The leakage is
 judged at 85 C with g held at 0.78 V, 36 mV above M1's highest VGS (0.744 V at cal's hold point
 at ss_hot_low, a scratch print of the first cut), and reads 8.4 nA against 10 nA at every
@@ -743,5 +746,4 @@ The failures below were met in building the gain step (run G).
 - **Run F's model bench stopped on an undefined parameter.** The model deck includes
   ports.spice, whose port 2 is chosen by `.if (output_off_chip == 0)`, and the deck did not set
   output_off_chip, so ngspice stopped at every corner and the five model rows gave no value.
-  The deck sets it now (commit 1c8464d); the model's AC deck of run F then ran, but the whole
-  CI has not been run again since.
+  The deck sets it now (commit 1c8464d), and run V's model bench met its rows at every corner.
