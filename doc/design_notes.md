@@ -284,9 +284,9 @@ through the board's match, the package pin and a bond wire of 1 nH and 0.1 ohm, 
 kit's diodevdd_2kv and diodevss_2kv, and M1's gate has a clamp to vss (circuits/gate_clamp.spice,
 two diodevdd_2kv in series from g to vss and one diodevss_2kv from vss to g).
 
-- run F: `.ci/run` at commit f46234a on a clean clone with an empty HOME, from an empty build/,
-  the amplifier in its package with rfin's protection, the clamp's bench and fault, and the
-  model in the package frame.
+- run F: `.ci/run` at commit f46234a on a clean clone with an empty HOME, from an empty build/.
+  Its model bench stopped at every corner on an undefined parameter (the failures below), so
+  carrier_lna ended SIGNOFF FAIL with 33 of 38 rows met and 5 of 5 faults caught.
 - run V: `.ci/run` at commit a51c52c on a clean clone with an empty HOME, from an empty build/,
   run F's design with the model deck mended. Every configuration ended SIGNOFF PASS, carrier_lna
   with 38 of 38 rows and 5 of 5 faults, in 23 min 9 s. The datasheet and README come from it.
