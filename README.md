@@ -136,7 +136,7 @@ extraction leaves out.
 
 | pin | direction | note |
 |---|---|---|
-| rfin | in | 50 ohm through the board's Lg (2.75 nH) and shunt Lp (6 nH), Q 30; DC-blocked on chip; the kit's ESD diodes at the pad and a clamp to vss at the gate |
+| rfin | in | 50 ohm through the board's Lg (2.75 nH) and shunt Lp (6 nH), low-frequency inductances with Q 30 at 5 GHz, whose self-resonance the datasheet's Operating conditions give; DC-blocked on chip; the kit's ESD diodes at the pad and a clamp to vss at the gate |
 | rfout | out | 50 ohm, tap of the drain tank, about 590 ohm to ground; its load must be on chip, referenced to vss |
 | iref | in | 10 uA into the pin |
 | clk | in | 10 MHz CMOS, needed only while calibrating |

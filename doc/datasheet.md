@@ -50,6 +50,15 @@ unrated.
 | board series coil Lg, from the source to the rfin pin (Q at 5 GHz at least 30) | | 2.75 | | nH |
 | board shunt coil Lp, from the rfin pin to ground (Q at 5 GHz at least 30) | | 6 | | nH |
 
+Lg and Lp are low-frequency inductances, as a part's data gives them, and their Q is taken at
+5 GHz. The package frame models each coil as that inductance in series with the loss of its Q,
+with a capacitance to ground at each end of 1/(2 (2 pi f)^2 L), f being 25 GHz for Lg and 15 GHz
+for Lp: 7.4 fF at each end of Lg, and 9.4 fF at Lp's pin end, so that Lp, grounded at its other
+end, self-resonates at 21 GHz and is 6.35 nH at 5 GHz. Coils that resonate lower raise S11. With
+f at 10 GHz for both (46 fF at each end of Lg, Lp self-resonant at 14 GHz), a run of the extracted
+core in the package frame at ff, 85 C, 1.08 V with best-case passives, at its searched code, puts
+S11 above its limit.
+
 Every figure is taken with the IP in its package, as the microcontroller carries it:
 
 | path | model in the benches |
@@ -102,12 +111,16 @@ operating conditions above.
 | rfin | within the primary diodes' forward drops of vss and vdd; M1's gate behind Cdc is clamped to vss |
 | junction temperature | at most 125 C |
 
-Every device sees the supply across its gate oxide or its channel, so vdd takes the lower of the
-two MOS limits. The kit gives no limit for a forward-biased junction, so no pin may go below vss,
-and the outputs, which are buffer drains, may not go above vdd. Rout is rppd 1 um wide (540 ohm
-at its lowest sheet resistance), which sets the DC rating of rfout. Cdc blocks a DC level on
-rfin up to its breakdown, but the signal and any step on the pin reach M1's gate through it, and
-no input power rating is given in this version.
+At DC every device sees at most the supply across its gate oxide or its channel, so vdd takes the
+lower of the two MOS limits. With a signal M2's drain swings about vdd while its bulk stays on vss,
+and transients of the extracted core in the package frame, with a 5 GHz tone, show M2's peaks
+passing the kit's 1.6 V: drain to bulk in either gain mode at strong inputs, in high gain well
+below the input P1dB, and drain to source in high gain near the input P1dB. The kit gives no limit
+for a forward-biased junction, so no pin may go below vss, and the outputs, which are buffer
+drains, may not go above vdd. Rout is rppd 1 um wide (540 ohm at its lowest sheet resistance),
+which sets the DC rating of rfout. Cdc blocks a DC level on rfin up to its breakdown, but the
+signal and any step on the pin reach M1's gate through it, and no input power rating is given in
+this version.
 
 ## Start-up
 
